@@ -1,0 +1,25 @@
+CONFIG := signoff/tick.toml
+CORNER ?= tt
+BENCHES := osc tempco line startup dip loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
+
+.PHONY: run test signoff ci lock $(BENCHES)
+
+# Whole timer at typical: frequency and power
+run:
+	signoff sim $(CONFIG) osc --corner tt
+
+# One bench at one corner (make comparator CORNER=slow_cold)
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test:
+	python3 -m unittest discover -s tests -v
+
+signoff:
+	signoff run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+ci:
+	bash .ci/run

@@ -1,0 +1,67 @@
+* frequency of one mismatch sample: auto-zeroed reference current, V_R, capacitor pair and comparators
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
+.include ../cells/current_mirror.spice
+.include ../cells/resistance_amplifier.spice
+.include ../cells/threshold.spice
+.include ../cells/timing_caps.spice
+.include ../cells/comparator.spice
+.param vdd=1.8
+.param half=600u
+.param gap=2u
+.param edge=100n
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+
+vdd vdd 0 {vdd}
+
+* ANALOG CORE
+* The timer without its latch and clock generator: bench phases stand in for them, a
+* little slower than the timer, so that each comparator trips inside its own phase.
+xmirror vdd 0 bias ichg sense current_mirror
+xreference vdd 0 bias bias bias sense sense p1 p1b p2 p2b resistance_amplifier
+xthreshold vdd 0 p1 p1b p2 p2b vr threshold
+xcaps vdd 0 ichg p1 p1b p2 p2b vc1 vc2 timing_caps
+xcompare1 vdd 0 vc1 vr bias p1 reset comparator
+xcompare2 vdd 0 vc2 vr bias p2 set comparator
+
+* LATCH INPUTS
+xreset_p reset_in reset vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xreset_n reset_in reset 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xset_p set_in set vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xset_n set_in set 0 0 sg13_hv_nmos w=0.3u l=0.45u
+
+* PHASES
+vp1 p1_src 0 pulse({vdd} 0 {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
+vp2 p2_src 0 pulse(0 {vdd} {half-edge} {edge} {edge} {half-gap-2*edge} {2*half})
+vp1b p1b_src 0 pulse(0 {vdd} {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
+vp2b p2b_src 0 pulse({vdd} 0 {half-edge} {edge} {edge} {half-gap-2*edge} {2*half})
+rp1 p1_src p1 10k
+rp2 p2_src p2 10k
+rp1b p1b_src p1b 10k
+rp2b p2b_src p2b 10k
+cw_p1 p1 0 60f     ; rest of each phase line in the timer
+cw_p2 p2 0 60f
+cw_p1b p1b 0 60f
+cw_p2b p2b 0 60f
+
+* The nulling loop settles within seven periods of the timer, which these eight cover.
+* The half periods are then taken in the ninth: from each phase's rising edge to the
+* rising edge of the comparator it enables.
+.control
+optran 0 0 0 100n 10u 0
+save v(p1) v(p2) v(reset) v(set) v(vdd)
+tran 1u 10.8m 0 5u
+let level = mean(v(vdd))/2
+let start = 9.5e-3
+meas tran p2_rise when v(p2)=$&level rise=1 td=$&start
+meas tran set_rise when v(set)=$&level rise=1 td=$&start
+meas tran p1_rise when v(p1)=$&level rise=1 td=$&start
+meas tran reset_rise when v(reset)=$&level rise=1 td=$&start
+let half_1 = reset_rise-p1_rise
+let half_2 = set_rise-p2_rise
+let freq = 1e-3/(half_1+half_2)
+echo "settle_ms = 9.5"
+echo "half_1_us = $&half_1"
+echo "half_2_us = $&half_2"
+echo "freq_khz = $&freq"
+.endc
+.end

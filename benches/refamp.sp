@@ -1,0 +1,100 @@
+* reference current with auto-zero running
+.include ../cells/resistance_amplifier.spice
+.param vdd=1.8
+.param half=500u
+.param gap=2u
+.param edge=100n
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+
+* MIRROR STAND-IN
+.subckt mirror_standin vdd iref gate
+xdiode iref gate vdd vdd sg13_hv_pmos w=50u l=10u
+.ends mirror_standin
+
+xmirror vdd iref_meter iref_meter mirror_standin
+vmeter iref_meter iref 0
+vsupply vdd vdd_block 0
+xdut vdd_block 0 iref bias_main bias_null sense sense p1 p1b p2 p2b resistance_amplifier
+
+* BIAS LINES
+xbias_main bias_main bias_main vdd vdd sg13_hv_pmos w=50u l=10u
+ibias_main bias_main 0 {4n*vdd/1.8}
+xbias_null bias_null bias_null vdd vdd sg13_hv_pmos w=50u l=10u
+ibias_null bias_null 0 {4n*vdd/1.8}
+
+* PHASES
+* Non-overlapping 1 kHz phases behind 10 kohm, each line loaded as in the timer.
+* The run starts in p1, where the power-on hold leaves the timer.
+vp1 p1_src 0 pulse({vdd} 0 {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
+vp2 p2_src 0 pulse(0 {vdd} {half-edge} {edge} {edge} {half-gap-2*edge} {2*half})
+vp1b p1b_src 0 pulse(0 {vdd} {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
+vp2b p2b_src 0 pulse({vdd} 0 {half-edge} {edge} {edge} {half-gap-2*edge} {2*half})
+rp1 p1_src p1 10k
+rp2 p2_src p2 10k
+rp1b p1b_src p1b 10k
+rp2b p2b_src p2b 10k
+cp1 p1 0 90f
+cp2 p2 0 90f
+cp1b p1b 0 90f
+cp2b p2b 0 90f
+
+.control
+* The operating point comes from ngspice's transient op alone. When gmin or source
+* stepping fails first, every floating node leaks about 1 pA for the rest of the run.
+optran 0 0 0 100n 10u 0
+save i(vmeter) i(vsupply) v(sense) v(xdut.beta) v(xdut.hold) v(xdut.hold_ref) v(vdd)
+tran 0.5u 15m 0 5u
+
+* SETTLE WINDOW AND MEASURED PERIODS
+let start = 10e-3
+let stop = 15e-3
+let iref = i(vmeter)
+let offset = v(sense) - v(xdut.beta)
+meas tran iref_mean avg iref from=$&start to=$&stop
+meas tran iref_max max iref from=$&start to=$&stop
+meas tran iref_min min iref from=$&start to=$&stop
+meas tran offset_mean avg offset from=$&start to=$&stop
+meas tran sense_mean avg v(sense) from=$&start to=$&stop
+meas tran supply_mean avg i(vsupply) from=$&start to=$&stop
+
+* NULLING LOOP
+* Hold voltage against its twin at the end of every p2, settled once every later
+* sample is within 20 uV (5 uV at the main amplifier's input) of the mean of the
+* last five.
+let hold_diff = v(xdut.hold) - v(xdut.hold_ref)
+let samples = vector(15)
+let k = 0
+while k < 15
+  let sample = k*1e-3 + 0.99e-3
+  meas tran null_sample find hold_diff at=$&sample
+  let samples[$&k] = null_sample
+  let k = k + 1
+end
+let reference = mean(samples[10,14])
+let settled = 0
+let k = 0
+while k < 15
+  if abs(samples[$&k] - reference) > 20e-6
+    let settled = k + 1
+  end
+  let k = k + 1
+end
+
+let settle_ms = start*1e3
+let iref_na = iref_mean*1e9
+let iref_ripple_pct = 100*(iref_max-iref_min)/iref_mean
+let offset_uv = offset_mean*1e6
+let iref_error_pct = 100*(56*sense_mean/v(vdd)[0]-1)
+let null_settle_periods = settled
+let supply_na = supply_mean*1e9
+echo "settle_ms = $&settle_ms"
+echo "iref_na = $&iref_na"
+echo "iref_ripple_pct = $&iref_ripple_pct"
+echo "offset_uv = $&offset_uv"
+echo "iref_error_pct = $&iref_error_pct"
+echo "null_settle_periods = $&null_settle_periods"
+echo "supply_na = $&supply_na"
+.endc
+.end
