@@ -18,7 +18,7 @@ save v(clk_out) i(vdd) v(vdd)
 let settle = 10e-3
 echo "settle_ms = 10"
 optran 0 0 0 100n 10u 0
-tran 2u 16m
+tran 2u 20m
 let supply = mean(v(vdd))
 let half = supply/2
 meas tran t_first when v(clk_out)=$&half rise=1 td=$&settle

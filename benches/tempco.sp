@@ -20,7 +20,7 @@ echo "settle_ms = 10"
 foreach celsius 0 27 70
   set temp = $celsius
   optran 0 0 0 100n 10u 0
-  tran 2u 16m
+  tran 2u 20m
   let half = mean(v(vdd))/2
   meas tran t_first when v(clk_out)=$&half rise=1 td=$&settle
   meas tran t_last when v(clk_out)=$&half rise=6 td=$&settle

@@ -1,9 +1,18 @@
 # Time step failures of the whole timer
 
-The first transient runs of the whole timer stopped with "timestep too small, trouble with node bias", once at the initial time point and once after about 100 us of start-up. Every block bench had run at the same options, so the failure came from the blocks joined together.
+The transient runs of the whole timer stopped with "timestep too small, trouble with node bias". The failures came at the events of the timer: the start-up detector crossing its threshold and, once the start-up injector had been weakened (see `current_mirror-startup.md`), the regeneration of a comparator near its trip. The same comparator trip runs through in the comparator's own bench, and the bias line itself moves by microvolts at the failing step, so we take this for a convergence failure of ngspice with the kit's PSP models and not for a fault of the circuit.
 
-- The bias line is the gate of the mirror, which carries a few nA in operation and about 2 uA while the start-up path injects. The step control with the default abstol of 1 pA and chgtol of 10 fC could not resolve this node during the fast start-up edges.
-- `abstol=1e-14` and `chgtol=1e-17` let the mismatch bench (every block but the latch and the clock generator) run through, but the whole timer still failed at the transient operating point or during start-up.
-- With the KLU sparse solver (`klu` in `.options`) the same deck ran through. The latch and clock generator benches had used it from the start.
+We ran the first 1.5 ms of the timer, and the whole of `mismatch.sp` and `osc.sp` at tt, with one option changed at a time. All runs used `method=gear`.
 
-Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `mismatch`) therefore sets `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 klu` and runs `optran 0 0 0 100n 10u 0` before the transient, for the reason given in `resistance_amplifier-operating-point.md`. KLU is never used in a bench with `.noise`, where it is known to break the analysis.
+| Options | Result |
+|---|---|
+| reltol 1e-4, default abstol and chgtol | fails at the first detector crossing or comparator trip, with or without KLU, with itl4 = 100, gmin 1e-10 or 1e-15, rshunt or vntol 1e-4 |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-17, KLU | passes the first events, then the step falls to tens of ps on nV noise of the models' internal bulk nodes and the run stalls |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-17 | mismatch fails at 0.9 ms, osc at 3 to 4 ms |
+| same, with a 0.2 us maximum step | mismatch passes, osc fails at 7.2 ms |
+| same, with abstol 1e-15 | mismatch passes in 92 s, osc fails at 4.1 ms |
+| reltol 1e-5, abstol 1e-14, chgtol 1e-17 | mismatch passes in 168 s, osc passes in 12 min of CPU time |
+
+Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17`. The benches that start from the operating point run `optran 0 0 0 100n 10u 0` before the transient, for the reason given in `resistance_amplifier-operating-point.md`. `startup` and `dip` start from a supply at or near 0 V and take the plain operating point.
+
+The runs are slow, and any bench at another corner may still meet a failing step. Each such failure voids its run, and signoff fails the row. The block benches keep their own options, which ran at every corner.
