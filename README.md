@@ -34,7 +34,41 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the signoff run of `.ci/run` on a clean clone of commit 2edb840, on the schematic with estimated wire loads (no layout is drawn yet), except the latch and clock generator rows at tt and slow_cold, which come from `signoff sim` after their deck options were changed (see below). Limits in the first block are the specification's; the second block holds the project's own rows.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 1.0006 | (not judged) | (not judged) |
+| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 1.0006 | 0.8261 | 1.2364 |
+| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.7 | 24.4 | 54.2 |
+| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 4.3 | 12.7 | 4.3 |
+| line | line.ls_pct_per_v | 2 %/V | 1.68 | 1.82 | 1.34 |
+| sigma | mismatch.freq_khz | sigma/mean 1 % | pending: 24 of 30 seeds stopped, see `signoff/pending` | | |
+| startup | startup.settle_ms | 20 ms | 3.62 | (see below) | 2.85 |
+| loop_phase_margin | loop.phase_margin_deg | 45 deg | 66.9 | 67.6 | 66.1 |
+| startup_slow_ramp | startup.settle_ms | 30 ms | 10.79 | | |
+| startup_from_low_supply | startup.settle_ms | 20 ms | 3.55 | | |
+| restart_after_dip | dip.settle_ms | 20 ms | 3.28 | | |
+| vr_hold | hold_vr.vr_droop_pct | 0.1 % | 0.0003 | 0.0002 | 0.0144 (0.0173 at 70 C, 1.6 V) |
+| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.015 | 0.010 | 0.066 (0.067 at 70 C, 1.6 V) |
+| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.00002 | 0.0001 | 0.0000 (0.0002 at 70 C, 1.6 V) |
+| refamp_offset | refamp.offset_uv | 64 uV | 22.0 | 23.3 | 27.9 |
+| null_settling | refamp.null_settle_periods | 5 | 6 | 7 | 5 |
+| comparator_overdrive | comparator.overdrive_mv | 10 mV | 4.33 | 4.62 | 2.20 |
+| reset_ends_p1 | latch.reset_to_phi_us | 20 us | 2.66 | 3.21 | 2.15 |
+| set_ends_p2 | latch.set_to_phi_us | 20 us | 9.20 | 9.01 | 9.64 |
+| gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 3.35 | 4.67 | 1.57 |
+| gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 3.38 | 4.69 | 1.60 |
+| mirror_ratio | mirror.ratio_spread_pct | 0.5 % | 0.14 | 0.15 | 0.18 |
+| startup_release | mirror.kick_at_high_current_pct | 10 % | 3e-8 | 3e-8 | 1e-6 |
+
+The loop margin is the worst of three: the main loop in p1 (78.5 deg at tt), the main loop in p2 with the nulling path active (66.9 deg) and the nulling amplifier's own auto-zero loop (84.9 deg). The pass device carries 3.97 nA at tt during the analysis, and the loop crosses over at 1.92 kHz. The six mismatch seeds that ran gave a mean of 1.028 kHz and a spread of 0.28 % of the mean, which is no figure for the row. The frequency at the project's start-up rows settles to 1.0006 kHz, except from 0.8 V, where the last five periods average 1.0138 kHz.
+
+The latch and clock generator decks first ran with KLU and the default tolerances. In the CI run they stopped with "timestep too small" at tt (latch), and at tt and slow_cold (clock generator). With the whole-timer options they ran at all three corners through `signoff sim`, which gave the figures above; the CI run was not repeated afterwards.
+
+### Run time
+
+CPU time of each run in the CI run above (one thread a run, eight runs at once): osc 13 to 18 min a corner, tempco 35 to 54 min and line 39 to 47 min a corner (three temperatures or supplies each), startup 19 min at tt, mismatch 1 to 3 min a seed, every block bench under 5 min. The whole signoff run took about 80 min of wall time on 8 cores.
 
 ## Use
 

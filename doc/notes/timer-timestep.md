@@ -16,3 +16,7 @@ We ran the first 1.5 ms of the timer, and the whole of `mismatch.sp` and `osc.sp
 Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17`. The benches that start from the operating point run `optran 0 0 0 100n 10u 0` before the transient, for the reason given in `resistance_amplifier-operating-point.md`. `startup` and `dip` start from a supply at or near 0 V and take the plain operating point.
 
 The runs are slow, and any bench at another corner may still meet a failing step. Each such failure voids its run, and signoff fails the row. The block benches keep their own options, which ran at every corner.
+
+In the signoff runs, which add the resistor and capacitor mismatch libraries, two of the first five mismatch seeds still stopped at 4.198 ms, on a falling edge of the bench's p1 source. With abstol 1e-15, with 0.3 us phase edges or with a 1 us maximum step, one of the two seeds ran and the other stopped elsewhere (seeds 1 and 3 by hand from signoff's own decks, schematic). The `sigma` row stays pending until the whole-timer runs converge reliably.
+
+The latch and clock generator benches had run by hand with `method=gear` and KLU at the default tolerances. Under signoff, whose own options add reltol 1e-4, they stopped with "timestep too small" at 1.2 to 1.3 ms (latch at tt, clock generator at tt and slow_cold, CI run of commit 2edb840). With the whole-timer options and no KLU, both ran at all three corners through `signoff sim`.
