@@ -34,7 +34,7 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-All figures come from the signoff run of `.ci/run` on a clean clone of commit 2edb840, on the schematic with estimated wire loads (no layout is drawn yet), except the latch and clock generator rows at tt and slow_cold, which come from `signoff sim` after their deck options were changed (see below). Limits in the first block are the specification's; the second block holds the project's own rows.
+All figures come from the signoff run of `.ci/run` on a clean clone of commit 2edb840, on the schematic with estimated wire loads (no layout is drawn yet), except the four latch and clock generator rows, whose figures at all three corners come from `signoff sim` after their deck options were changed (see below). Limits in the first block are the specification's; the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ All figures come from the signoff run of `.ci/run` on a clean clone of commit 2e
 | tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 4.3 | 12.7 | 4.3 |
 | line | line.ls_pct_per_v | 2 %/V | 1.68 | 1.82 | 1.34 |
 | sigma | mismatch.freq_khz | sigma/mean 1 % | pending: 24 of 30 seeds stopped, see `signoff/pending` | | |
-| startup | startup.settle_ms | 20 ms | 3.62 | (see below) | 2.85 |
+| startup | startup.settle_ms | 20 ms | 3.62 | 4.53 | 2.85 |
 | loop_phase_margin | loop.phase_margin_deg | 45 deg | 66.9 | 67.6 | 66.1 |
 | startup_slow_ramp | startup.settle_ms | 30 ms | 10.79 | | |
 | startup_from_low_supply | startup.settle_ms | 20 ms | 3.55 | | |
@@ -68,13 +68,13 @@ The latch and clock generator decks first ran with KLU and the default tolerance
 
 ### Run time
 
-CPU time of each run in the CI run above (one thread a run, eight runs at once): osc 13 to 18 min a corner, tempco 35 to 54 min and line 39 to 47 min a corner (three temperatures or supplies each), startup 19 min at tt, mismatch 1 to 3 min a seed, every block bench under 5 min. The whole signoff run took about 80 min of wall time on 8 cores.
+CPU time of each run in the CI run above (one thread a run, eight runs at once): osc 13 to 18 min a corner, tempco 35 to 54 min and line 39 to 47 min a corner (three temperatures or supplies each), startup 19 to 37 min a corner, the 10 ms ramp 22 min, the 0.8 V start 21 min, mismatch 1 to 3 min a seed, every block bench under 5 min. The whole signoff run took 74 min of wall time on 8 cores (4462 s for `.ci/run`). It ended SIGNOFF FAIL on the four latch and clock generator rows named above; every other failing row is in `signoff/pending`, and the planted fault was caught.
 
 ## Use
 
 The project needs ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
 
-    make run     # the whole timer at typical: frequency and power (about 12 minutes)
+    make run     # the whole timer at typical: frequency and power (about 15 minutes)
     make test    # the tests of the project's own measurement code
 
 `make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests and then `signoff run` on each configuration in `signoff/`. `tools/run_deck.py` runs a deck by hand in its own folder. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
