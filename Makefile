@@ -1,6 +1,6 @@
 CONFIG := signoff/tick.toml
 CORNER ?= tt
-BENCHES := osc tempco line startup dip loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
+BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
 
 .PHONY: run test signoff ci lock $(BENCHES)
 

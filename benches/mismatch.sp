@@ -8,8 +8,8 @@
 .param vdd=1.8
 .param half=600u
 .param gap=2u
-.param edge=100n
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+.param edge=1u
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 
@@ -30,6 +30,8 @@ xset_p set_in set vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xset_n set_in set 0 0 sg13_hv_nmos w=0.3u l=0.45u
 
 * PHASES
+* Edges of 1 us. With 100 ns edges ngspice stopped at a falling edge of p1 in 2 of the first
+* 4 seeds, see doc/notes/timer-timestep.md.
 vp1 p1_src 0 pulse({vdd} 0 {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
 vp2 p2_src 0 pulse(0 {vdd} {half-edge} {edge} {edge} {half-gap-2*edge} {2*half})
 vp1b p1b_src 0 pulse(0 {vdd} {half-gap-2*edge} {edge} {edge} {half+gap} {2*half})
@@ -43,15 +45,14 @@ cw_p2 p2 0 60f
 cw_p1b p1b 0 60f
 cw_p2b p2b 0 60f
 
-* The nulling loop settles within seven periods of the timer, which these eight cover.
-* The half periods are then taken in the ninth: from each phase's rising edge to the
-* rising edge of the comparator it enables.
+* The nulling loop settles within three bench periods. The half periods are taken in the
+* fourth: from each phase's rising edge to the rising edge of the comparator it enables.
 .control
 optran 0 0 0 100n 10u 0
 save v(p1) v(p2) v(reset) v(set) v(vdd)
-tran 1u 10.8m 0 5u
+tran 1u 4.8m 0 5u
 let level = mean(v(vdd))/2
-let start = 9.5e-3
+let start = 3.5e-3
 meas tran p2_rise when v(p2)=$&level rise=1 td=$&start
 meas tran set_rise when v(set)=$&level rise=1 td=$&start
 meas tran p1_rise when v(p1)=$&level rise=1 td=$&start
@@ -59,7 +60,7 @@ meas tran reset_rise when v(reset)=$&level rise=1 td=$&start
 let half_1 = reset_rise-p1_rise
 let half_2 = set_rise-p2_rise
 let freq = 1e-3/(half_1+half_2)
-echo "settle_ms = 9.5"
+echo "settle_ms = 3.5"
 echo "half_1_us = $&half_1"
 echo "half_2_us = $&half_2"
 echo "freq_khz = $&freq"

@@ -1,7 +1,9 @@
 * whole timer: frequency and power after start-up from the operating point
 .include ../cells/wakeup_timer.spice
 .param vdd=1.8
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+.param settle=5.6m
+.param stop=9.4m
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 xtimer vdd 0 clk_out wakeup_timer
@@ -12,21 +14,31 @@ vmcu mcu 0 {vdd}
 xrx_p rx clk_out mcu mcu sg13_hv_pmos w=0.6u l=0.45u
 xrx_n rx clk_out 0 0 sg13_hv_nmos w=0.3u l=0.45u
 cw_clk clk_out 0 30f     ; route to the MCU
+cw_rx rx 0 5f            ; MCU's input gate
 
+* The settle window is the slowest corner's start-up to 0.01 %, two periods follow it.
+.csparam settle={settle}
+.csparam stop={stop}
 .control
 save v(clk_out) i(vdd) v(vdd)
-let settle = 10e-3
-echo "settle_ms = 10"
-optran 0 0 0 100n 10u 0
-tran 2u 20m
+* The transient operating point ramps the supply over 10 us. Applied at once, the supply
+* sent every node to NaN at fast process, 2.0 V and 0 C.
+optran 0 0 0 100n 20u 10u
+tran 2u $&stop
 let supply = mean(v(vdd))
 let half = supply/2
+let t_first = 0
+let t_last = 0
 meas tran t_first when v(clk_out)=$&half rise=1 td=$&settle
-meas tran t_last when v(clk_out)=$&half rise=6 td=$&settle
-meas tran supply_a avg i(vdd) from=$&t_first to=$&t_last
-let freq = 5e-3/(t_last-t_first)
-let power = -supply_a*supply*1e9
-echo "freq_khz = $&freq"
-echo "power_nw = $&power"
+meas tran t_last when v(clk_out)=$&half rise=3 td=$&settle
+if t_last > t_first
+  meas tran supply_a avg i(vdd) from=$&t_first to=$&t_last
+  let freq = 2e-3/(t_last-t_first)
+  let power = -supply_a*supply*1e9
+  let settle_ms = settle*1e3
+  echo "settle_ms = $&settle_ms"
+  echo "freq_khz = $&freq"
+  echo "power_nw = $&power"
+end
 .endc
 .end

@@ -3,8 +3,8 @@
 .param vdd=1.8
 .param vstart=0
 .param ramp=100u
-.param stop=30m
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+.param stop=11m
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 pwl(0 {vstart} {ramp} {vdd})
 xtimer vdd 0 clk_out wakeup_timer
@@ -14,6 +14,7 @@ vmcu mcu 0 pwl(0 {vstart} {ramp} {vdd})
 xrx_p rx clk_out mcu mcu sg13_hv_pmos w=0.6u l=0.45u
 xrx_n rx clk_out 0 0 sg13_hv_nmos w=0.3u l=0.45u
 cw_clk clk_out 0 30f     ; route to the MCU
+cw_rx rx 0 5f            ; MCU's input gate
 
 * The settling time is taken from the edges of clk_out by the bench's post script.
 .tran 2u {stop}

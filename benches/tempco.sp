@@ -1,7 +1,9 @@
 * whole timer: temperature coefficient, box method over 0, 27 and 70 C
 .include ../cells/wakeup_timer.spice
 .param vdd=1.8
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
+.param settle=5.6m
+.param stop=8.1m
+.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 xtimer vdd 0 clk_out wakeup_timer
@@ -11,25 +13,37 @@ vmcu mcu 0 {vdd}
 xrx_p rx clk_out mcu mcu sg13_hv_pmos w=0.6u l=0.45u
 xrx_n rx clk_out 0 0 sg13_hv_nmos w=0.3u l=0.45u
 cw_clk clk_out 0 30f     ; route to the MCU
+cw_rx rx 0 5f            ; MCU's input gate
 
-* Each temperature starts from its own operating point, then a settle window is discarded.
+* Each temperature starts from its own operating point, then the settle window is discarded
+* and the next full period is measured.
+.csparam settle={settle}
+.csparam stop={stop}
 .control
 save v(clk_out) v(vdd)
-let settle = 10e-3
-echo "settle_ms = 10"
+let settle_ms = settle*1e3
+echo "settle_ms = $&settle_ms"
 foreach celsius 0 27 70
   set temp = $celsius
-  optran 0 0 0 100n 10u 0
-  tran 2u 20m
+  * The transient operating point ramps the supply over 10 us. Applied at once, the supply
+  * sent every node to NaN at fast process, 2.0 V and 0 C.
+  optran 0 0 0 100n 20u 10u
+  tran 2u $&stop
   let half = mean(v(vdd))/2
+  let t_first = 0
+  let t_last = 0
   meas tran t_first when v(clk_out)=$&half rise=1 td=$&settle
-  meas tran t_last when v(clk_out)=$&half rise=6 td=$&settle
-  let freq = 5e-3/(t_last-t_first)
-  echo "freq_khz_at_$celsius = $&freq"
-  set freq_$celsius = "$&freq"
+  meas tran t_last when v(clk_out)=$&half rise=2 td=$&settle
+  if t_last > t_first
+    let freq = 1e-3/(t_last-t_first)
+    echo "freq_khz_at_$celsius = $&freq"
+    set freq_$celsius = "$&freq"
+  end
 end
-compose span values $freq_0 $freq_27 $freq_70
-let tc = 1e6*(vecmax(span)-vecmin(span))/($freq_27*70)
-echo "tc_ppm_per_c = $&tc"
+if $?freq_0 & $?freq_27 & $?freq_70
+  compose span values $freq_0 $freq_27 $freq_70
+  let tc = 1e6*(vecmax(span)-vecmin(span))/($freq_27*70)
+  echo "tc_ppm_per_c = $&tc"
+end
 .endc
 .end

@@ -53,8 +53,8 @@ xnull vdd vss bias_null fb beta p1 p2 null_out null_ref store store store_ref re
 * the switch charge and leakage reach both gates alike.
 xhold_switch hold p2 null_out vss sg13_hv_nmos w=0.3u l=0.45u
 xhold_ref_switch hold_ref p2 null_ref vss sg13_hv_nmos w=0.3u l=0.45u
-xhold_cap hold vss cap_cmim w=25.8u l=25.8u             ; 1 pF
-xhold_ref_cap hold_ref vss cap_cmim w=25.8u l=25.8u
+xhold_cap hold vss cap_cmim w=20u l=20u                 ; 0.6 pF, nulling settles in three periods
+xhold_ref_cap hold_ref vss cap_cmim w=20u l=20u
 
 * WIRE LOADS
 * p1b and p2b are not used. Every switch is an NMOS, because beta and the taps sit near
@@ -89,8 +89,8 @@ xsense_fb null_in p1 fb vss sg13_hv_nmos w=0.3u l=0.45u
 xsense_beta null_in p2 beta vss sg13_hv_nmos w=0.3u l=0.45u
 xstore_switch store p1 null_out vss sg13_hv_nmos w=0.3u l=0.45u
 xstore_ref_switch store_ref p1 null_ref vss sg13_hv_nmos w=0.3u l=0.45u
-xstore_cap store vss cap_cmim w=25.8u l=25.8u           ; 1 pF
-xstore_ref_cap store_ref vss cap_cmim w=25.8u l=25.8u
+xstore_cap store vss cap_cmim w=20u l=20u               ; 0.6 pF
+xstore_ref_cap store_ref vss cap_cmim w=20u l=20u
 .ends resistance_amplifier_null
 
 

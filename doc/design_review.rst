@@ -20,13 +20,13 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-2
      - From the operating point the taps and the hold capacitor sit near 0 V, so a short window measures start-up and ``.ac`` linearises a dead amplifier.
      - fatal for the loop row, serious for the others
-     - ``osc``, ``tempco`` and ``line`` discard 10 ms, print ``settle_ms`` and measure the next five periods. ``mismatch`` measures in the ninth period. ``loop`` holds every floating node with 1 Tohm from a source at its settled voltage.
-     - ``osc``, ``tempco``, ``line`` print ``settle_ms``. ``loop`` prints ``pass_current_na`` beside ``phase_margin_deg``. ``startup`` at every corner shows the window is longer than the start-up.
+     - ``osc``, ``tempco`` and ``line`` discard 5.6 ms, the slowest corner's settling to 0.01 % (``doc/notes/timer-run-cost.md``), print ``settle_ms`` and measure the next two periods (``osc``) or the next one. ``mismatch`` measures in the fourth bench period, after the nulling loop has settled. ``loop`` holds every floating node with 1 Tohm from a source at its settled voltage.
+     - ``osc``, ``tempco``, ``line`` print ``settle_ms``. ``loop`` prints ``pass_current_na`` beside ``phase_margin_deg``. ``startup`` at every corner shows the window is longer than the start-up. Row ``null_settling`` (5 periods) holds the nulling loop's own settling.
    * - DR-3
      - With no current there is no edge, and without an edge no copy is refreshed, so the timer can stay dead.
      - fatal when reached
      - The mirror's start-up detector watches the resistor voltage at all times and pulls the mirror gate down whenever it is below about 14 mV. The phase latch holds p1 with copy A active until the bias has charged its power-on capacitor. The injector is limited to about 25 times the operating current, so the detector always releases (see ``doc/notes/current_mirror-startup.md``).
-     - ``startup`` at every corner; project rows ``startup_slow_ramp`` (10 ms ramp) and ``startup_from_low_supply`` (from 0.8 V) at tt; ``restart_after_dip`` at tt; ``mirror`` row ``startup_release``. A run that shorts both taps while the supply stays up is not built yet and is listed as pending.
+     - ``startup`` at every corner; project rows ``startup_slow_ramp`` (10 ms ramp) and ``startup_from_low_supply`` (from 0.8 V) at tt; ``restart_after_dip`` at tt; ``mirror`` row ``startup_release``. ``discharge`` shorts both copies of the beta tap and of the V_R tap to ground for 20 us while the timer runs, and row ``restart_after_tap_discharge`` (20 ms) at tt holds the restart.
    * - DR-4
      - A 2 nA comparator overshoots V_R by 18 to 38 mV on the ramp, which gives 1.7 to 3.5 %/V of line sensitivity.
      - serious
@@ -35,7 +35,7 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-5
      - Held taps droop by leakage over the half period, 1.5 % for the beta tap with a 4 pA allowance.
      - serious
-     - T-switches with the middle node on the resistor node for the beta copies, 0.3/1 um select and reset switches for the V_R copies (``doc/notes/threshold-select-leakage.md``), V_R copies of 1 pF and pseudo-differential 1 pF hold and store capacitors.
+     - T-switches with the middle node on the resistor node for the beta copies, 0.3/1 um select and reset switches for the V_R copies (``doc/notes/threshold-select-leakage.md``), V_R copies of 1 pF and pseudo-differential 0.6 pF hold and store capacitors.
      - ``hold_vr`` and ``hold_ra`` at every corner and at fast_hot with 70 C and 1.6 V: rows ``vr_hold``, ``beta_hold``, ``null_hold`` and their ``_low_supply_hot`` rows. The planted fault ``short_select_switch`` must fail ``vr_hold``.
    * - DR-6
      - 8 Mohm of minimum-width rppd carries about 1.5 pF, which puts its pole near 33 kHz.
@@ -45,7 +45,7 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-7
      - Whole-timer runs with settle windows make CI far longer than the plan said.
      - serious for CI time
-     - Settle windows of 10 ms from the first timed runs; the project's start-up rows run at tt only; 30 mismatch samples of 10.8 ms each on the analog core without the latch.
+     - Settle windows taken from measured settling, shorter runs, a faster nulling loop and a looser charge tolerance that leaves the edges unchanged (``doc/notes/timer-run-cost.md``); the project's start-up rows run at tt only; 30 mismatch samples of 4.8 ms each on the analog core without the latch.
      - CPU time of each bench from the CI run, in the README.
    * - R2-1
      - After a supply dip the start-up path is already off, so the timer stays dead.

@@ -22,7 +22,7 @@ A switched-capacitor fraction gives V_beta = VDD/56, and the amplifier forces it
 | Block | File | Contents |
 |---|---|---|
 | current_mirror | `cells/current_mirror.spice` | self-cascode PMOS mirror, 1:1 charging output, the bias line of every block, start-up detector and injector |
-| resistance_amplifier | `cells/resistance_amplifier.spice` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input, nulling amplifier with auto-zero switches and 1 pF storage capacitors, NMOS pass device, 16 rppd segments |
+| resistance_amplifier | `cells/resistance_amplifier.spice` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input, nulling amplifier with auto-zero switches and 0.6 pF storage capacitors, NMOS pass device, 16 rppd segments |
 | threshold | `cells/threshold.spice` | two V_R copies (1 + 2 units of 0.34 pF) with their top-plate latch |
 | timing_caps | `cells/timing_caps.spice` | C1 and C2, steering and reset switches |
 | comparator | `cells/comparator.spice` | two stages, PMOS input, clamped first stage, enable sequence; two instances |
@@ -77,4 +77,4 @@ The project needs ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` 
     make run     # the whole timer at typical: frequency and power (about 15 minutes)
     make test    # the tests of the project's own measurement code
 
-`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests and then `signoff run` on each configuration in `signoff/`. `tools/run_deck.py` runs a deck by hand in its own folder. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests and then `signoff run` on each configuration in `signoff/`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.

@@ -24,13 +24,13 @@ The block forces V_beta = VDD/56 across an 8 Mohm rppd resistor through an NMOS 
 - Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at 1.75 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um).
 - Resistor: 16 rppd segments of 0.5 um x 984 um (0.5 Mohm each at typical), 1.46 pF of distributed capacitance in total.
 - Nulling amplifier: single stage, PMOS input pair on 0.75 nA and its own nulling pair on 0.25 nA. In p1 its inputs are shorted to `fb` and its output is stored on its nulling input. In p2 it senses `beta` against `fb` and drives the hold capacitor of the main amplifier's nulling input.
-- Hold and store capacitors: 1 pF each, pseudo-differential. A twin switch samples the nulling amplifier's diode node onto a twin 1 pF capacitor in the same phase, so switch charge and leakage reach both gates of each nulling pair alike.
+- Hold and store capacitors: 0.6 pF each (1 pF in the first cut, see resistance_amplifier-nulling.md), pseudo-differential. A twin switch samples the nulling amplifier's diode node onto a twin 1 pF capacitor in the same phase, so switch charge and leakage reach both gates of each nulling pair alike.
 
 The design currents at typical are 3.0 nA for the main amplifier and 1.0 nA for the nulling amplifier.
 
 ## Results
 
-Schematic simulations, run with `tools/run_deck.py` at each corner. The transient benches start from the operating point found by ngspice's transient op (see resistance_amplifier-operating-point.md). A run of `refamp.sp` takes about 16 s of CPU, the others less.
+Schematic simulations at each corner. The tables are of the first cut with 1 pF hold and store capacitors. With 0.6 pF the nulling loop settles in 3, 4 and 3 periods, the offset is 27, 24 and 41 uV and the p2 margin 60.6, 61.3 and 59.9 deg at tt, slow_cold and fast_hot (see resistance_amplifier-nulling.md); of the other figures, iref_error_pct moved most, by up to 0.04 percentage points. The transient benches start from the operating point found by ngspice's transient op (see resistance_amplifier-operating-point.md). A run of `refamp.sp` takes about 16 s of CPU, the others less.
 
 `refamp.sp` (settle window 10 ms, then five periods):
 
@@ -69,6 +69,5 @@ At typical the block draws 4.63 nA from its vdd pin (8.3 nW), of which about 0.6
 
 - The taps sit above VDD/56 by about 0.6 % (copy A) and 1.1 % (copy B) at typical, so the current is 0.55 to 1.33 % high across the corners. The output T-switch draws about 2 fC of channel charge from the tap when it closes, which outweighs the charge dumped by the opening reset switch (-0.31 mV) and the tap parasitics (-0.25 %). Copy B also carries the nulling amplifier's input switch, which adds about 0.5 %. Dummy switches on p1b and p2b could cancel it and have not been tried.
 - The ripple figure is set by spikes of a few microseconds at the phase edges, where switch charge lands on `sense`. Between edges the current is flat within 0.7 % at typical.
-- The nulling loop needs 5 to 7 periods to settle from start-up against the five periods of the plan.
 - At slow_cold and at 70 C with 1.6 V the top plate finishes rising 2.0 us after the reset phase falls. With a non-overlap gap shorter than that, the tap is still rising for up to about 1 us of the active phase.
 - The hold bench and the transient benches take the operating point from ngspice's transient op. No mismatch seed has been run.

@@ -1,22 +1,45 @@
 # Time step failures of the whole timer
 
-The transient runs of the whole timer stopped with "timestep too small, trouble with node bias". The failures came at the events of the timer: the start-up detector crossing its threshold and, once the start-up injector had been weakened (see `current_mirror-startup.md`), the regeneration of a comparator near its trip. The same comparator trip runs through in the comparator's own bench, and the bias line itself moves by microvolts at the failing step, so we take this for a convergence failure of ngspice with the kit's PSP models and not for a fault of the circuit.
+The transient runs of the whole timer stop with "timestep too small" unless the relative tolerance is 1e-5. The failures come at events of the timer: the start-up detector crossing its threshold, the regeneration of a comparator near its trip, the release of the power-on hold and, in `mismatch.sp`, a falling edge of a bench phase. Each block runs through its own bench at reltol 1e-4, so we take this for a convergence failure of ngspice with the kit's PSP models in the whole circuit, and not for a fault of one block.
 
-We ran the first 1.5 ms of the timer, and the whole of `mismatch.sp` and `osc.sp` at tt, with one option changed at a time. All runs used `method=gear`.
+## What the message says
+
+ngspice names the first node, in its own numbering, that fails the convergence test. That was always `bias` (or `xtimer.bias`), which is among the first nodes of the netlist. In a copy of `osc.sp` with a dummy 1e25 ohm resistor on every other node at the top of the deck, so that those nodes were numbered first, the same failure named `clk_out` instead. Every node therefore fails the test at the failing step, and the step falls to a few 1e-18 s without recovering. The name `bias` carries no information.
+
+A related failure showed itself once. After the hold and store capacitors of the nulling amplifier went from 1 pF to 0.6 pF (see `resistance_amplifier-nulling.md`), the transient operating point of `tempco` at fast_hot and 0 C stopped with "timestep too small" and printed NaN for every node (signoff run of the working tree, schematic). With 1 pF, or with the supply ramped over 5 or 10 us inside the transient operating point, or with its step halved, the same deck converged. Every node turning to NaN at once points at one device model returning NaN on some path through the pseudo-transient, which would also explain why every node fails the test in the failures above. We could not tell which device it is: each device of a failing mismatch run, driven alone at the terminal voltages of the last accepted point, gave finite currents, and so did single devices driven far outside the supply.
+
+Reading ngspice's source (the public repository of ngspice, files `src/osdi/osdiload.c`, `src/maths/ni/niiter.c` and `src/spicelib/analysis/dctran.c`) gives a reason why one failed step ends the run. The OSDI devices evaluate every Newton iteration at `CKTrhsOld`, the previous iterate, and have no predicted start of their own as the built-in SPICE devices have. After a Newton failure the transient loop cuts the step by eight and calls the Newton iteration again without restoring `CKTrhsOld`, so the next attempt starts from the last iterate of the failed one. If that iterate is far off, or NaN, every shorter step fails in the same way. This matches what we see, but we have not traced it in a debugger. It makes the first Newton failure fatal, which is why the tolerance that avoids it matters more than any other option. The benches that start from the operating point now ramp the supply over 10 us inside it (`optran 0 0 0 100n 20u 10u`).
+
+## Options tried
+
+We ran the first 1.5 ms of the timer, and the whole of `mismatch.sp` and `osc.sp` at tt, with one option changed at a time. All runs used `method=gear` unless the table says otherwise.
 
 | Options | Result |
 |---|---|
 | reltol 1e-4, default abstol and chgtol | fails at the first detector crossing or comparator trip, with or without KLU, with itl4 = 100, gmin 1e-10 or 1e-15, rshunt or vntol 1e-4 |
 | reltol 1e-4, abstol 1e-14, chgtol 1e-17, KLU | passes the first events, then the step falls to tens of ps on nV noise of the models' internal bulk nodes and the run stalls |
-| reltol 1e-4, abstol 1e-14, chgtol 1e-17 | mismatch fails at 0.9 ms, osc at 3 to 4 ms |
-| same, with a 0.2 us maximum step | mismatch passes, osc fails at 7.2 ms |
-| same, with abstol 1e-15 | mismatch passes in 92 s, osc fails at 4.1 ms |
-| reltol 1e-5, abstol 1e-14, chgtol 1e-17 | mismatch passes in 168 s, osc passes in 12 min of CPU time |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-15, with vntol 1e-7 or 1e-8 | `osc` fails at 0.12 ms |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-17, comparators, latch, clock generator and fraction drivers on an ideal bias source instead of the bias line | `osc` fails at 0.38 ms, at the release of the power-on hold |
+| reltol 1e-4, abstol 1e-14, chgtol 1e-16, maxord 1 (backward Euler) | `osc` runs, but slower than the second-order method at reltol 1e-5 |
+| reltol 1e-3, maxord 1 | `osc` fails at 1.9 ms |
+| reltol 1e-5, abstol 1e-14, chgtol 1e-17 | `osc` runs at every corner |
+| reltol 1e-5, abstol 1e-14, chgtol 1e-16 | `osc` runs, 21 % fewer time points, every edge within 0.01 us of the run above over 10 ms at tt |
+| reltol 1e-5, abstol 1e-14, chgtol 1e-15 | `osc` runs with 47 % fewer points, but one edge moves by 0.4 us |
+| reltol 1e-5, abstol 1e-13, chgtol 1e-14 | `osc` fails at 0.12 ms |
 
-Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17`. The benches that start from the operating point run `optran 0 0 0 100n 10u 0` before the transient, for the reason given in `resistance_amplifier-operating-point.md`. `startup` and `dip` start from a supply at or near 0 V and take the plain operating point.
+Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `discharge`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16`. The benches that start from the operating point run `optran 0 0 0 100n 20u 10u` before the transient, for the reason given in `resistance_amplifier-operating-point.md` and the one above. `startup`, `dip` and `discharge` start from a supply at or near 0 V and take the plain operating point.
 
-The runs are slow, and any bench at another corner may still meet a failing step. Each such failure voids its run, and signoff fails the row. The block benches keep their own options, which ran at every corner.
+## Mismatch seeds
 
-In the signoff runs, which add the resistor and capacitor mismatch libraries, two of the first five mismatch seeds still stopped at 4.198 ms, on a falling edge of the bench's p1 source. With abstol 1e-15, with 0.3 us phase edges or with a 1 us maximum step, one of the two seeds ran and the other stopped elsewhere (seeds 1 and 3 by hand from signoff's own decks, schematic). The `sigma` row stays pending until the whole-timer runs converge reliably.
+In the first CI run 24 of the 30 mismatch seeds stopped, 21 of them at 4.1978 ms, the fourth falling edge of the bench's p1 source. Seeds 3 and 4 stopped there again by hand at reltol 1e-5. We tried, on seed 3:
 
-The latch and clock generator benches had run by hand with `method=gear` and KLU at the default tolerances. Under signoff, whose own options add reltol 1e-4, they stopped with "timestep too small" at 1.2 to 1.3 ms (latch at tt, clock generator at tt and slow_cold, CI run of commit 2edb840). With the whole-timer options and no KLU, both ran at all three corners through `signoff sim`.
+- gmin 1e-15 and 1e-11, rshunt 1e15, abstol 1e-12, 1e-13 and 1e-15, chgtol 1e-14, itl4 50, KLU, the trapezoidal method: each still stopped, at the same edge or at another phase edge.
+- rshunt 1e13 or vntol 1e-7 let the run through, but both change the circuit or the tolerance for every node of every bench.
+- cap_cmim without its 55 mohm series resistor, and the MOS devices without mismatch: both still stopped at 4.1978 ms, so neither the stiff resistor nor the drawn seed is the cause.
+- Comparator enables on separate 0.5 us edges, with the switch phases still at 100 ns: still stopped.
+- A reduced copy at reltol 1e-4, with the mirror fed by an ideal 4 nA source and the resistance amplifier on a diode of its own, stopped too. Without its comparators it ran through, and with only one comparator as well. With both comparators, an ideal V_R source and a plain diode as the mirror it still stopped at a comparator trip. Two comparators alone on one bias diode, in a copy of `comparator.sp`, ran through.
+- Bench phase edges of 300 ns: seed 4 stopped at a later falling edge of p1. Edges of 1 us: seeds 3 and 4 ran.
+
+The bench now drives its phases with 1 us edges. The half period is measured from each bench phase's rising edge to the comparator's output, so the edge time does not enter it. All 30 seeds ran at tt (`signoff sim ... mismatch --samples 30`, schematic).
+
+The same bench with the supply ramp in its transient operating point (as the other benches now have it) stopped in 2 of the 30 seeds at tt, at comparator trips, so `mismatch` keeps `optran 0 0 0 100n 10u 0`. In that run 4 of the first 12 seeds at slow_cold stopped as well. The row holds at tt only, so CI does not run those, but the seeds show that a mismatch run away from tt is not yet safe.
