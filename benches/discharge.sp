@@ -17,13 +17,14 @@ cw_clk clk_out 0 30f     ; route to the MCU
 cw_rx rx 0 5f            ; MCU's input gate
 
 * DISCHARGE SWITCHES
-* Long channels, so that the off switches leak far below the taps' own switches.
+* Each switch empties its tap within a few us. Off, it leaks about as much as a tap's own
+* switch, which droops a tap by less than 0.001 % over a half period at 27 C (hold_vr).
 vkill kill_src 0 pwl(0 0 {run} 0 {run+100n} {vdd} {run+pulse} {vdd} {run+pulse+100n} 0)
 rkill kill_src kill 10k
-xkill_beta_a xtimer.xreference.tap_a kill 0 0 sg13_hv_nmos w=0.3u l=10u
-xkill_beta_b xtimer.xreference.tap_b kill 0 0 sg13_hv_nmos w=0.3u l=10u
-xkill_vr_a xtimer.xthreshold.tap_a kill 0 0 sg13_hv_nmos w=0.3u l=10u
-xkill_vr_b xtimer.xthreshold.tap_b kill 0 0 sg13_hv_nmos w=0.3u l=10u
+xkill_beta_a xtimer.xreference.tap_a kill 0 0 sg13_hv_nmos w=1u l=2u
+xkill_beta_b xtimer.xreference.tap_b kill 0 0 sg13_hv_nmos w=1u l=2u
+xkill_vr_a xtimer.xthreshold.tap_a kill 0 0 sg13_hv_nmos w=1u l=2u
+xkill_vr_b xtimer.xthreshold.tap_b kill 0 0 sg13_hv_nmos w=1u l=2u
 
 * The settling time after the discharge is taken from the edges of clk_out by the post script.
 .csparam run={run}

@@ -27,9 +27,9 @@ foreach tenths 16 18 20
   let volts = $tenths/10
   alter vdd dc=$&volts
   alter vmcu dc=$&volts
-  * The transient operating point ramps the supply over 10 us. Applied at once, the supply
-  * sent every node to NaN at fast process, 2.0 V and 0 C.
-  optran 0 0 0 100n 20u 10u
+  * The transient operating point takes 50 ns steps. With 100 ns steps every node went to
+  * NaN at fast process, 2.0 V and 0 C.
+  optran 0 0 0 50n 10u 0
   tran 2u $&stop
   let half = mean(v(vdd))/2
   let t_first = 0

@@ -21,9 +21,9 @@ cw_rx rx 0 5f            ; MCU's input gate
 .csparam stop={stop}
 .control
 save v(clk_out) i(vdd) v(vdd)
-* The transient operating point ramps the supply over 10 us. Applied at once, the supply
-* sent every node to NaN at fast process, 2.0 V and 0 C.
-optran 0 0 0 100n 20u 10u
+* The transient operating point takes 50 ns steps. With 100 ns steps every node went to
+* NaN at fast process, 2.0 V and 0 C.
+optran 0 0 0 50n 10u 0
 tran 2u $&stop
 let supply = mean(v(vdd))
 let half = supply/2

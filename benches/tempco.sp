@@ -25,9 +25,9 @@ let settle_ms = settle*1e3
 echo "settle_ms = $&settle_ms"
 foreach celsius 0 27 70
   set temp = $celsius
-  * The transient operating point ramps the supply over 10 us. Applied at once, the supply
-  * sent every node to NaN at fast process, 2.0 V and 0 C.
-  optran 0 0 0 100n 20u 10u
+  * The transient operating point takes 50 ns steps. With 100 ns steps every node went to
+  * NaN at fast process, 2.0 V and 0 C.
+  optran 0 0 0 50n 10u 0
   tran 2u $&stop
   let half = mean(v(vdd))/2
   let t_first = 0

@@ -6,9 +6,9 @@ The transient runs of the whole timer stop with "timestep too small" unless the 
 
 ngspice names the first node, in its own numbering, that fails the convergence test. That was always `bias` (or `xtimer.bias`), which is among the first nodes of the netlist. In a copy of `osc.sp` with a dummy 1e25 ohm resistor on every other node at the top of the deck, so that those nodes were numbered first, the same failure named `clk_out` instead. Every node therefore fails the test at the failing step, and the step falls to a few 1e-18 s without recovering. The name `bias` carries no information.
 
-A related failure showed itself once. After the hold and store capacitors of the nulling amplifier went from 1 pF to 0.6 pF (see `resistance_amplifier-nulling.md`), the transient operating point of `tempco` at fast_hot and 0 C stopped with "timestep too small" and printed NaN for every node (signoff run of the working tree, schematic). With 1 pF, or with the supply ramped over 5 or 10 us inside the transient operating point, or with its step halved, the same deck converged. Every node turning to NaN at once points at one device model returning NaN on some path through the pseudo-transient, which would also explain why every node fails the test in the failures above. We could not tell which device it is: each device of a failing mismatch run, driven alone at the terminal voltages of the last accepted point, gave finite currents, and so did single devices driven far outside the supply.
+A related failure showed itself once. After the hold and store capacitors of the nulling amplifier went from 1 pF to 0.6 pF (see `resistance_amplifier-nulling.md`), the transient operating point of `tempco` at fast_hot and 0 C stopped with "timestep too small" and printed NaN for every node (signoff run of the working tree, schematic). With 1 pF, with the supply ramped over 5 or 10 us inside the transient operating point, or with its step halved to 50 ns, the same deck converged. Every node turning to NaN at once points at one device model returning NaN on some path through the pseudo-transient, which would also explain why every node fails the test in the failures above. We could not tell which device it is: each device of a failing mismatch run, driven alone at the terminal voltages of the last accepted point, gave finite currents, and so did single devices driven far outside the supply.
 
-Reading ngspice's source (the public repository of ngspice, files `src/osdi/osdiload.c`, `src/maths/ni/niiter.c` and `src/spicelib/analysis/dctran.c`) gives a reason why one failed step ends the run. The OSDI devices evaluate every Newton iteration at `CKTrhsOld`, the previous iterate, and have no predicted start of their own as the built-in SPICE devices have. After a Newton failure the transient loop cuts the step by eight and calls the Newton iteration again without restoring `CKTrhsOld`, so the next attempt starts from the last iterate of the failed one. If that iterate is far off, or NaN, every shorter step fails in the same way. This matches what we see, but we have not traced it in a debugger. It makes the first Newton failure fatal, which is why the tolerance that avoids it matters more than any other option. The benches that start from the operating point now ramp the supply over 10 us inside it (`optran 0 0 0 100n 20u 10u`).
+We first chose the supply ramp. In the CI run of commit e06f15d the runs at slow_cold were slow: `osc` there took 590 s against 335 s at tt, and `line` 1675 s. A copy of `osc` at slow_cold gave 69,325 time points and 206,283 iterations in 567 s of CPU with the ramp, against 69,236 points and 206,017 iterations in 249 s without it, with the same frequency. The work was the same and each iteration cost 2.3 times as much. We have not found why; numbers near the floating-point underflow left in some state by the ramp would slow the arithmetic in this way, but we did not check it. With the 50 ns step and no ramp the same copy took 251 s. `osc`, `tempco` and `line` therefore run `optran 0 0 0 50n 10u 0`.
 
 ## Options tried
 
@@ -27,7 +27,7 @@ We ran the first 1.5 ms of the timer, and the whole of `mismatch.sp` and `osc.sp
 | reltol 1e-5, abstol 1e-14, chgtol 1e-15 | `osc` runs with 47 % fewer points, but one edge moves by 0.4 us |
 | reltol 1e-5, abstol 1e-13, chgtol 1e-14 | `osc` fails at 0.12 ms |
 
-Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `discharge`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16`. The benches that start from the operating point run `optran 0 0 0 100n 20u 10u` before the transient, for the reason given in `resistance_amplifier-operating-point.md` and the one above. `startup`, `dip` and `discharge` start from a supply at or near 0 V and take the plain operating point.
+Every whole-timer bench (`osc`, `tempco`, `line`, `startup`, `dip`, `discharge`, `mismatch`) therefore sets `method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16`. The benches that start from the operating point run a transient operating point before the transient (`optran`), for the reason given in `resistance_amplifier-operating-point.md`, with the step given above. `startup`, `dip` and `discharge` start from a supply at or near 0 V and take the plain operating point.
 
 ## Mismatch seeds
 
@@ -42,4 +42,4 @@ In the first CI run 24 of the 30 mismatch seeds stopped, 21 of them at 4.1978 ms
 
 The bench now drives its phases with 1 us edges. The half period is measured from each bench phase's rising edge to the comparator's output, so the edge time does not enter it. All 30 seeds ran at tt (`signoff sim ... mismatch --samples 30`, schematic).
 
-The same bench with the supply ramp in its transient operating point (as the other benches now have it) stopped in 2 of the 30 seeds at tt, at comparator trips, so `mismatch` keeps `optran 0 0 0 100n 10u 0`. In that run 4 of the first 12 seeds at slow_cold stopped as well. The row holds at tt only, so CI does not run those, but the seeds show that a mismatch run away from tt is not yet safe.
+The same bench with the supply ramp in its transient operating point stopped in 2 of the 30 seeds at tt, at comparator trips. `mismatch` keeps `optran 0 0 0 100n 10u 0`, with which all 30 ran. In that run 4 of the first 12 seeds at slow_cold stopped as well. The row holds at tt only, so CI does not run those, but the seeds show that a mismatch run away from tt is not yet safe.
