@@ -34,26 +34,27 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-All figures come from the signoff run of `.ci/run` on a clean clone of commit 2edb840, on the schematic with estimated wire loads (no layout is drawn yet), except the four latch and clock generator rows, whose figures at all three corners come from `signoff sim` after their deck options were changed (see below). Limits in the first block are the specification's; the second block holds the project's own rows.
+All figures come from the signoff run inside `.ci/run` on a clean clone of commit a79511f, with an empty HOME, on the schematic with estimated wire loads (no layout is drawn yet). It ended SIGNOFF OPEN: every failing row is in `signoff/pending`, and the planted fault was caught. Limits in the first block are the specification's; the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 1.0006 | (not judged) | (not judged) |
-| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 1.0006 | 0.8261 | 1.2364 |
-| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.7 | 24.4 | 54.2 |
-| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 4.3 | 12.7 | 4.3 |
-| line | line.ls_pct_per_v | 2 %/V | 1.68 | 1.82 | 1.34 |
-| sigma | mismatch.freq_khz | sigma/mean 1 % | pending: 24 of 30 seeds stopped, see `signoff/pending` | | |
-| startup | startup.settle_ms | 20 ms | 3.62 | 4.53 | 2.85 |
-| loop_phase_margin | loop.phase_margin_deg | 45 deg | 66.9 | 67.6 | 66.1 |
-| startup_slow_ramp | startup.settle_ms | 30 ms | 10.79 | | |
-| startup_from_low_supply | startup.settle_ms | 20 ms | 3.55 | | |
-| restart_after_dip | dip.settle_ms | 20 ms | 3.28 | | |
+| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 1.0006 | 0.8260 | 1.2366 |
+| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.7 | 24.2 | 54.6 |
+| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 5.7 | 11.6 | 5.7 |
+| line | line.ls_pct_per_v | 2 %/V | 1.69 | 1.84 | 1.33 |
+| sigma | mismatch.freq_khz | sigma/mean 1 % | 0.53 % (30 seeds) | | |
+| startup | startup.settle_ms | 20 ms | 1.53 | 3.23 | 1.15 |
+| loop_phase_margin | loop.phase_margin_deg | 45 deg | 60.6 | 61.3 | 59.9 |
+| startup_slow_ramp | startup.settle_ms | 30 ms | 10.83 | | |
+| startup_from_low_supply | startup.settle_ms | 20 ms | 1.49 | | |
+| restart_after_dip | dip.settle_ms | 20 ms | 2.27 | | |
+| restart_after_tap_discharge | discharge.settle_ms | 20 ms | 2.49 | | |
 | vr_hold | hold_vr.vr_droop_pct | 0.1 % | 0.0003 | 0.0002 | 0.0144 (0.0173 at 70 C, 1.6 V) |
-| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.015 | 0.010 | 0.066 (0.067 at 70 C, 1.6 V) |
-| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.00002 | 0.0001 | 0.0000 (0.0002 at 70 C, 1.6 V) |
-| refamp_offset | refamp.offset_uv | 64 uV | 22.0 | 23.3 | 27.9 |
-| null_settling | refamp.null_settle_periods | 5 | 6 | 7 | 5 |
+| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.016 | 0.010 | 0.066 (0.068 at 70 C, 1.6 V) |
+| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.0002 | 0.00004 | 0.0003 (0.0001 at 70 C, 1.6 V) |
+| refamp_offset | refamp.offset_uv | 64 uV | 27.2 | 24.5 | 41.3 |
+| null_settling | refamp.null_settle_periods | 5 | 3 | 4 | 3 |
 | comparator_overdrive | comparator.overdrive_mv | 10 mV | 4.33 | 4.62 | 2.20 |
 | reset_ends_p1 | latch.reset_to_phi_us | 20 us | 2.66 | 3.21 | 2.15 |
 | set_ends_p2 | latch.set_to_phi_us | 20 us | 9.20 | 9.01 | 9.64 |
@@ -62,19 +63,29 @@ All figures come from the signoff run of `.ci/run` on a clean clone of commit 2e
 | mirror_ratio | mirror.ratio_spread_pct | 0.5 % | 0.14 | 0.15 | 0.18 |
 | startup_release | mirror.kick_at_high_current_pct | 10 % | 3e-8 | 3e-8 | 1e-6 |
 
-The loop margin is the worst of three: the main loop in p1 (78.5 deg at tt), the main loop in p2 with the nulling path active (66.9 deg) and the nulling amplifier's own auto-zero loop (84.9 deg). The pass device carries 3.97 nA at tt during the analysis, and the loop crosses over at 1.92 kHz. The six mismatch seeds that ran gave a mean of 1.028 kHz and a spread of 0.28 % of the mean, which is no figure for the row. The frequency at the project's start-up rows settles to 1.0006 kHz, except from 0.8 V, where the last five periods average 1.0138 kHz.
-
-The latch and clock generator decks first ran with KLU and the default tolerances. In the CI run they stopped with "timestep too small" at tt (latch), and at tt and slow_cold (clock generator). With the whole-timer options they ran at all three corners through `signoff sim`, which gave the figures above; the CI run was not repeated afterwards.
+The loop margin is the worst of three: the main loop in p1 (78.5 deg at tt), the main loop in p2 with the nulling path active (60.6 deg) and the nulling amplifier's own auto-zero loop (84.6 deg). The pass device carries 3.97 nA at tt during the analysis, and the loop crosses over at 1.97 kHz. The 30 mismatch seeds gave 1.014 to 1.037 kHz; the mismatch bench has no latch or clock generator delay, so its mean (1.025 kHz) lies above the timer's. The start-up rows settle to the frequency of `osc` within 0.04 %, except the start from 0.8 V, which settles at 1.0134 kHz, 1.3 % fast; the cause is not found yet. In `discharge` the taps read 0.0, 1.1 and -3.6 mV (beta copy A, beta copy B, V_R) when the switches let go, and the resistor node has fallen to 15 mV 100 us later.
 
 ### Run time
 
-CPU time of each run in the CI run above (one thread a run, eight runs at once): osc 13 to 18 min a corner, tempco 35 to 54 min and line 39 to 47 min a corner (three temperatures or supplies each), startup 19 to 37 min a corner, the 10 ms ramp 22 min, the 0.8 V start 21 min, mismatch 1 to 3 min a seed, every block bench under 5 min. The whole signoff run took 74 min of wall time on 8 cores (4462 s for `.ci/run`). It ended SIGNOFF FAIL on the four latch and clock generator rows named above; every other failing row is in `signoff/pending`, and the planted fault was caught.
+The whole of `.ci/run` took 26 min of wall time on 8 cores and 10,922 s (182 min) of CPU, user and system, so it needs about 91 min on a 2-core machine. CPU-bound wall time of each run in that CI run, eight runs at once and one thread a run:
+
+| Bench | Each run | Runs |
+|---|---|---|
+| osc | 257 to 365 s | 3 |
+| tempco (3 temperatures a run) | 640 to 970 s | 3 |
+| line (3 supplies a run) | 697 to 872 s | 3 |
+| startup | 321 to 567 s | 5 (three corners, 10 ms ramp, start from 0.8 V) |
+| dip, discharge | 595 s, 589 s | 1 each |
+| mismatch | 56 to 63 s | 30 |
+| block benches together | 180 s | 26 |
+
+How the whole-timer runs were made shorter is in `doc/notes/timer-run-cost.md`.
 
 ## Use
 
 The project needs ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
 
-    make run     # the whole timer at typical: frequency and power (about 15 minutes)
+    make run     # the whole timer at typical: frequency and power (about 5 minutes)
     make test    # the tests of the project's own measurement code
 
 `make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests and then `signoff run` on each configuration in `signoff/`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.

@@ -37,4 +37,4 @@ The benches that start from the operating point discard 5.6 ms at every corner, 
 | discharge | (new) | 19 ms |
 | mismatch | 10.8 ms a seed | 4.8 ms a seed |
 
-Together with chgtol 1e-16 in place of 1e-17 (see `timer-timestep.md`) and the faster nulling loop (see `resistance_amplifier-nulling.md`), these bring the CI run near 200 CPU-minutes. The README gives the measured figure of the last CI run.
+Together with chgtol 1e-16 in place of 1e-17 (see `timer-timestep.md`) and the faster nulling loop (see `resistance_amplifier-nulling.md`), these brought the CI run to 182 CPU-minutes (CI run of commit a79511f, see the README).
