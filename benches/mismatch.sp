@@ -60,7 +60,8 @@ meas tran reset_rise when v(reset)=$&level rise=1 td=$&start
 let half_1 = reset_rise-p1_rise
 let half_2 = set_rise-p2_rise
 let freq = 1e-3/(half_1+half_2)
-echo "settle_ms = 3.5"
+let settle_ms = start*1e3
+echo "settle_ms = $&settle_ms"
 echo "half_1_us = $&half_1"
 echo "half_2_us = $&half_2"
 echo "freq_khz = $&freq"
