@@ -2,7 +2,10 @@ CONFIG := signoff/tick.toml
 CORNER ?= tt
 BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
 
-.PHONY: run test signoff ci lock $(BENCHES)
+CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
+CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen
+
+.PHONY: run test signoff ci lock crossings $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 
 # Whole timer at typical: frequency and power
 run:
@@ -23,3 +26,14 @@ lock:
 
 ci:
 	bash .ci/run
+
+# Crossing corners, outside CI (make -j8 crossings): one bench at every crossing a target,
+# because two runs of one bench would share a run folder
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+$(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	    signoff sim crossings/tick.toml $* --corner $$corner > build/crossings/$*-$$corner.log 2>&1 \
+	        || { echo "$* at $$corner failed, see build/crossings/$*-$$corner.log"; status=1; }; \
+	done; exit $$status

@@ -41,7 +41,9 @@ xp out in vdd vdd sg13_hv_pmos w=1u l=1u
 xn out in 0 0 sg13_hv_nmos w=1u l=1u
 .ends comparator_bench_load
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* At the default gmin the operating point fails and falls back to a transient one.
+.options gmin=1e-15
+
 .csparam vdd={vdd}
 .csparam t_on={t_on}
 .csparam t_stop={t_stop}
@@ -60,9 +62,10 @@ meas tran t_trip when v(out)=$&vh rise=1
 if t_cross > 0 & t_trip > t_cross - 100u
   meas tran vinp_trip find v(inp) at=$&t_trip
   meas tran vinn_trip find v(inn) at=$&t_trip
-  let overdrive_mv = 1000*(vinp_trip - vinn_trip)
+  let overdrive_signed_mv = 1000*(vinp_trip - vinn_trip)
+  let overdrive_mv = abs(overdrive_signed_mv)
   let delay_us = 1e6*(t_trip - t_cross)
-  print overdrive_mv delay_us
+  print overdrive_mv overdrive_signed_mv delay_us
 
   let active_from = t_on + 30u
   let active_to = t_trip - 10u

@@ -4,7 +4,6 @@
 .param run=6m
 .param low=3m
 .param stop=22m
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 * SUPPLY
 * Up in 100 us, running for 6 ms, down to 0.4 V in 10 us, held there for 3 ms and back

@@ -4,7 +4,6 @@
 .param run=6m
 .param pulse=20u
 .param stop=19m
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 pwl(0 0 100u {vdd})
 xtimer vdd 0 clk_out wakeup_timer

@@ -4,6 +4,7 @@
 .param half=500u
 .param gap=2u
 .param edge=100n
+* The held taps droop by microvolts, so node and current tolerances sit below the defaults.
 .options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-9
 
 vdd vdd 0 {vdd}

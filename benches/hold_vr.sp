@@ -4,7 +4,6 @@
 .param half=500u
 .param gap=2u
 .param edge=100n
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 vdd vdd 0 {vdd}
 xthreshold vdd 0 p1 p1b p2 p2b vr threshold

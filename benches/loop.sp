@@ -1,6 +1,7 @@
 * loop gain of the reference amplifier, broken between sense and fb
 .include ../cells/resistance_amplifier.spice
 .param vdd=1.8
+* The operating point of the open loop needs more iterations and a smaller gmin.
 .options method=gear reltol=1e-4 itl1=1000 gmin=1e-14
 
 vdd vdd 0 {vdd}

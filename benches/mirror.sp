@@ -3,7 +3,6 @@
 .param vdd=1.8
 .param iref={4n*vdd/1.8}
 .param vbeta={vdd/56}
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 
 * RATIO OVER THE TIMING RAMP
 * The resistor node sits at V_beta, as in operation, so the start-up path is idle.

@@ -9,7 +9,6 @@
 .param half=600u
 .param gap=2u
 .param edge=1u
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 

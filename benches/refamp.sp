@@ -4,7 +4,6 @@
 .param half=500u
 .param gap=2u
 .param edge=100n
-.options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 

@@ -4,7 +4,6 @@
 .param vstart=0
 .param ramp=100u
 .param stop=11m
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 pwl(0 {vstart} {ramp} {vdd})
 xtimer vdd 0 clk_out wakeup_timer

@@ -3,7 +3,6 @@
 .param vdd=1.8
 .param settle=5.6m
 .param stop=8.1m
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 xtimer vdd 0 clk_out wakeup_timer
