@@ -1,5 +1,6 @@
 * V_R fraction value and droop over a held half period
 .include ../cells/threshold.spice
+.include ../cells/comparator.spice
 .param vdd=1.8
 .param half=500u
 .param gap=2u
@@ -19,12 +20,15 @@ rp2 p2_src p2 10k
 rp1b p1b_src p1b 10k
 rp2b p2b_src p2b 10k
 
-* COMPARATOR INPUTS
-* One PMOS input gate of each comparator, the load that holds vr between the copies.
-xgate1 0 vr src1 vdd sg13_hv_pmos w=20u l=10u
-xgate2 0 vr src2 vdd sg13_hv_pmos w=20u l=10u
-itail1 vdd src1 1n
-itail2 vdd src2 1n
+* COMPARATORS
+* Both comparators load vr as in the timer, each enabled in its own phase with a ramp on
+* its input that stops just short of the threshold, so neither trips.
+ibias bias 0 {4n*vdd/1.8}
+xbias_diode bias bias vdd vdd sg13_hv_pmos w=50u l=10u
+vramp1 ramp1 0 pulse(0 {0.32*vdd} {gap} {half-2*gap} {edge} {edge} {2*half})
+vramp2 ramp2 0 pulse(0 {0.32*vdd} {half+gap} {half-2*gap} {edge} {edge} {2*half})
+xcompare1 vdd 0 ramp1 vr bias p1 out1 comparator
+xcompare2 vdd 0 ramp2 vr bias p2 out2 comparator
 
 .control
 tran 0.5u 4.5m
