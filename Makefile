@@ -2,7 +2,7 @@ CONFIG := signoff/tick.toml
 CORNER ?= tt
 BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
 
-.PHONY: run test signoff ci lock $(BENCHES)
+.PHONY: run test signoff ci lock gds $(BENCHES)
 
 # Whole timer at typical: frequency and power
 run:
@@ -23,3 +23,9 @@ lock:
 
 ci:
 	bash .ci/run
+
+# Layout of the resistance amplifier from its klayout.db script
+gds: build/gds/resistance_amplifier.gds
+
+build/gds/resistance_amplifier.gds: layout/resistance_amplifier.py
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/resistance_amplifier.py

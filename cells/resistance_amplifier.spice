@@ -56,14 +56,9 @@ xhold_ref_switch hold_ref p2 null_ref vss sg13_hv_nmos w=0.3u l=0.45u
 xhold_cap hold vss cap_cmim w=20u l=20u                 ; 0.6 pF, nulling settles in three periods
 xhold_ref_cap hold_ref vss cap_cmim w=20u l=20u
 
-* WIRE LOADS
+* UNUSED PHASES
 * p1b and p2b are not used. Every switch is an NMOS, because beta and the taps sit near
 * 32 mV, where a PMOS switch never conducts.
-cw_beta beta vss 10f          ; taps of both copies to both amplifiers
-cw_bias_main bias_main vss 10f
-cw_bias_null bias_null vss 10f
-cw_p1 p1 vss 10f
-cw_p2 p2 vss 10f
 .ends resistance_amplifier
 
 
@@ -130,10 +125,6 @@ xdelay2_n delay2 delay1 vss vss sg13_hv_nmos w=1u l=0.45u
 xdrive_src drive_s bias vdd vdd sg13_hv_pmos w=10u l=0.4u     ; about 150 nA
 xdrive_p top delay2 drive_s vdd sg13_hv_pmos w=1u l=0.4u
 xdrive_n top delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* WIRE LOADS
-cw_tap tap vss 5f
-cw_top top vss 5f
 .ends resistance_amplifier_copy
 
 
