@@ -24,8 +24,6 @@ lock:
 ci:
 	bash .ci/run
 
-# Layout of the resistance amplifier from its klayout.db script
-gds: build/gds/resistance_amplifier.gds
-
-build/gds/resistance_amplifier.gds: layout/resistance_amplifier.py
+# Layout of the resistance amplifier, drawn afresh by its klayout.db script (build/gds)
+gds:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/resistance_amplifier.py

@@ -45,6 +45,7 @@ cp2b p2b 0 90f
 * stepping fails first, every floating node leaks about 1 pA for the rest of the run.
 optran 0 0 0 100n 10u 0
 save i(vmeter) i(vsupply) v(sense) v(xdut.beta) v(xdut.hold) v(xdut.hold_ref) v(vdd)
+save v(xdut.xcopy_a.top) v(xdut.xcopy_b.top) v(xdut.tap_a) v(xdut.tap_b)
 tran 0.5u 15m 0 5u
 
 * SETTLE WINDOW AND MEASURED PERIODS
@@ -82,6 +83,44 @@ while k < 15
   let k = k + 1
 end
 
+* TAP STEPS AT THE OTHER COPY'S EDGES
+* Copy A's top plate falls just after p2 rises, while copy B's tap holds beta, and copy B's
+* falls just after p1 rises. Each step is read across the 95 % to 5 % fall of that top plate.
+* Where the holding copy's own top plate is still rising (slow_cold), its share is taken off
+* with the tap-to-top ratio read over the 0.2 us before, when nothing else moves.
+let low = 0.05*v(vdd)[0]
+let high = 0.95*v(vdd)[0]
+meas tran a_fall_start when v(xdut.xcopy_a.top)=$&high fall=1 td=12.4m
+meas tran a_fall_end when v(xdut.xcopy_a.top)=$&low fall=1 td=12.4m
+meas tran b_fall_start when v(xdut.xcopy_b.top)=$&high fall=1 td=12.9m
+meas tran b_fall_end when v(xdut.xcopy_b.top)=$&low fall=1 td=12.9m
+let before = a_fall_start - 0.1u
+let after = a_fall_end + 0.1u
+let earlier = before - 0.2u
+meas tran tap_b_before find v(xdut.tap_b) at=$&before
+meas tran tap_b_after find v(xdut.tap_b) at=$&after
+meas tran tap_b_earlier find v(xdut.tap_b) at=$&earlier
+meas tran top_b_before find v(xdut.xcopy_b.top) at=$&before
+meas tran top_b_after find v(xdut.xcopy_b.top) at=$&after
+meas tran top_b_earlier find v(xdut.xcopy_b.top) at=$&earlier
+let before = b_fall_start - 0.1u
+let after = b_fall_end + 0.1u
+let earlier = before - 0.2u
+meas tran tap_a_before find v(xdut.tap_a) at=$&before
+meas tran tap_a_after find v(xdut.tap_a) at=$&after
+meas tran tap_a_earlier find v(xdut.tap_a) at=$&earlier
+meas tran top_a_before find v(xdut.xcopy_a.top) at=$&before
+meas tran top_a_after find v(xdut.xcopy_a.top) at=$&after
+meas tran top_a_earlier find v(xdut.xcopy_a.top) at=$&earlier
+let own_b = 0
+if abs(top_b_before - top_b_earlier) > 2e-3
+  let own_b = (tap_b_before - tap_b_earlier)/(top_b_before - top_b_earlier)*(top_b_after - top_b_before)
+end
+let own_a = 0
+if abs(top_a_before - top_a_earlier) > 2e-3
+  let own_a = (tap_a_before - tap_a_earlier)/(top_a_before - top_a_earlier)*(top_a_after - top_a_before)
+end
+
 let settle_ms = start*1e3
 let iref_na = iref_mean*1e9
 let iref_ripple_pct = 100*(iref_max-iref_min)/iref_mean
@@ -96,5 +135,9 @@ echo "offset_uv = $&offset_uv"
 echo "iref_error_pct = $&iref_error_pct"
 echo "null_settle_periods = $&null_settle_periods"
 echo "supply_na = $&supply_na"
+let tap_b_step_mv = 1e3*(tap_b_after - tap_b_before - own_b)
+let tap_a_step_mv = 1e3*(tap_a_after - tap_a_before - own_a)
+echo "tap_b_step_mv = $&tap_b_step_mv"
+echo "tap_a_step_mv = $&tap_a_step_mv"
 .endc
 .end

@@ -242,7 +242,10 @@ def switch_cluster(cell, x0, y0):
     cell.box("m1", column[2] - 0.08, y0 - 3.4, column[2] + 0.08, y0)
     cell.box("m1", column[2] - 0.145, y0 - 3.5, column[2] + 0.145, y0 - 3.1)
     cell.box("v1", column[2] - 0.095, y0 - 3.395, column[2] + 0.095, y0 - 3.205)
-    cell.wire("m2", [(column[2], y0 - 3.3), (column[2], y0 - 6.0)])
+    cell.via(column[2], y0 - 3.3, "m2", "m3")
+    cell.wire("m3", [(column[2], y0 - 3.3), (x0 + 6.8, y0 - 3.3)])
+    cell.via(x0 + 6.8, y0 - 3.3, "m2", "m3")
+    cell.wire("m2", [(x0 + 6.8, y0 - 3.3), (x0 + 6.8, y0 - 6.0)])
     for c in (2, 4):
         cell.box("m1", column[c] - 0.08, y0 + h + 0.3, column[c] + 0.08, y0 + h + 1.2)
         cell.via(column[c], y0 + h + 1.05, "m1", "m4")
@@ -252,7 +255,7 @@ def switch_cluster(cell, x0, y0):
     cell.wire("m2", [(x0 + 5.6, y0 - 4.5), (x0 + 5.6, y0 - 6.0)])
     cell.box("tgo", x0 - 0.5, y0 - 0.8, x0 + 3.95, y0 + h + 0.85)
     return {"tap": (column[2], y0 + h + 1.05), "beta": (column[4], y0 + h + 1.05),
-            "pins": [("reset", x0 - 0.8), ("sense", column[2]), ("drive", x0 + 4.4), ("vss", x0 + 5.6)], "bottom": y0 - 6.0}
+            "pins": [("reset", x0 - 0.8), ("drive", x0 + 4.4), ("vss", x0 + 5.6), ("sense", x0 + 6.8)], "bottom": y0 - 6.0}
 
 
 def top_plate_driver(cell, x0, y0):
@@ -571,13 +574,13 @@ def amplifiers(layout, name):
     # Every pin leaves the bottom edge on Metal2; beta enters on Metal4 at the left edge.
     bottom = -8.0
     pins = []
-    for net, x, source in (("bias_main", -4.5, "c3"), ("bias_null", -5.3, "c2"), ("fb", -6.9, "c1"), ("p1", -7.7, "c0"),
+    for net, x, source in (("bias_main", -4.5, "c3"), ("bias_null", -5.3, "c2"), ("fb", -6.1, "c1"), ("p1", -7.7, "c0"),
                            ("p2", -8.5, "c0"), ("sense", 81.5, "c1"), ("iref", 82.3, "c1")):
         channels[source].stub(net, x, bottom)
         pins.append((net, x))
     cell.via(-2.5, 75.0, "m1", "m2", ends=False)
-    cell.wire("m2", [(-2.5, 75.0), (-6.1, 75.0), (-6.1, bottom)])
-    pins.append(("vdd", -6.1))
+    cell.wire("m2", [(-2.5, 75.0), (-6.9, 75.0), (-6.9, bottom)])
+    pins.append(("vdd", -6.9))
     cell.via(30.0, -2.7, "m1", "m2", ends=False)
     cell.wire("m2", [(30.0, -2.7), (30.0, bottom)])
     pins.append(("vss", 30.0))
@@ -680,9 +683,10 @@ def build(layout):
     top.wire("m4", [(112.0, beta_y), (116.0, beta_y)])
 
     # BUS
-    # Phases lie at the bottom of the bus, furthest from the circuit; every block drops its pins onto it on Metal2.
-    order = ["p1", "p2", "iref", "sense", "fb", "bias_null", "bias_main", "vdd", "vss"]
-    bus = Channel(top, -24.0, order, pitch=1.0)
+    # Phases lie at the bottom of the bus, furthest from the circuit, with ground between them and the rest; every
+    # block drops its pins onto it on Metal2.
+    order = ["p1", "p2", "vss", "iref", "sense", "fb", "bias_null", "bias_main", "vdd"]
+    bus = Channel(top, -24.0, order, pitch=1.5)
     pin_y = copy_y - 42.0
     copy_a = {"reset": "p2", "drive": "p1"}
     copy_b = {"reset": "p1", "drive": "p2"}
@@ -693,8 +697,14 @@ def build(layout):
     for net, x, y in top_pins:
         bus.stub({"bias": "bias_null"}.get(net, net), x, y)
     bus.draw()
+    # PORT LABELS
+    # All at the west end of the bus but iref, which is labelled where it leaves the amplifiers, so that its track
+    # crosses none of the phase drops.
     left = -120.0
     for net in order:
+        if net == "iref":
+            top.label("m3", net, bus.reach[net][0], bus.track[net])
+            continue
         top.wire("m3", [(left, bus.track[net]), (bus.reach[net][0], bus.track[net])])
         top.label("m3", net, left + 0.3, bus.track[net])
     for k, net in enumerate(("p1b", "p2b")):
