@@ -4,7 +4,7 @@ import pya
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
           "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
-          "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "mim": (36, 0)}
+          "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = ["v1", "v2", "v3", "v4", "tv1"]
 PITCH = 6.7  # capacitor unit pitch, the least that TopMetal1 spacing allows
@@ -49,9 +49,9 @@ class Cell:
         self.place(child, x, y, mirror)
         return child
 
-    def mos(self, kind, w, l, x, y, gate="top", mirror=False, head=0.0):
-        """An sg13_hv device with its active area's lower left corner at (x, y). Returns the Metal1 pins: the left and right
-        diffusion strips as (x, bottom, top) and the gate pad's centre. head moves the gate contact sideways."""
+    def mos(self, kind, w, l, x, y, gate="top", mirror=False):
+        """An sg13_hv device with its active area's lower left corner at (x, y) and its gate contacted above, below or
+        not at all. Returns the Metal1 pins: the left and right diffusion strips as (x, bottom, top) and the gate pad."""
         width = l + 0.68
         self.pcell("nmosHV" if kind == "n" else "pmosHV", x + width if mirror else x, y, mirror, w=w, l=l, ng="1")
         gate_x = x + 0.34 + l / 2
@@ -59,14 +59,14 @@ class Cell:
             edge, out = y + w, 1
         else:
             edge, out = y, -1
-        contact_x = gate_x + head
+        pins = {"left": (x + 0.15, y, y + w), "right": (x + l + 0.53, y, y + w), "gate": (gate_x, edge + out * 0.44)}
         if gate == "none":
-            return {"left": (x + 0.15, y, y + w), "right": (x + l + 0.53, y, y + w), "gate": (gate_x, None)}
+            return pins
         self.box("poly", x + 0.34, edge, x + 0.34 + l, edge + out * 0.68)
-        self.box("poly", contact_x - 0.15, edge + out * 0.25, contact_x + 0.15, edge + out * 0.68)
-        self.box("cont", contact_x - 0.08, edge + out * 0.36, contact_x + 0.08, edge + out * 0.52)
-        self.box("m1", contact_x - 0.13, edge + out * 0.25, contact_x + 0.13, edge + out * 0.63)
-        return {"left": (x + 0.15, y, y + w), "right": (x + l + 0.53, y, y + w), "gate": (contact_x, edge + out * 0.44)}
+        self.box("poly", gate_x - 0.15, edge + out * 0.25, gate_x + 0.15, edge + out * 0.68)
+        self.box("cont", gate_x - 0.08, edge + out * 0.36, gate_x + 0.08, edge + out * 0.52)
+        self.box("m1", gate_x - 0.13, edge + out * 0.25, gate_x + 0.13, edge + out * 0.63)
+        return pins
 
     def tap(self, kind, x1, y1, x2, y2):
         """A substrate (p) or well (n) tie of the kit's PCell over the box."""
@@ -122,11 +122,13 @@ def capacitor_array(cell):
     unit = None
     for (i, j), kind in kinds.items():
         x, y = i * PITCH, j * PITCH
-        if kind in ("hole", "via"):
-            cell.box("m5", x - 0.6, y - 0.6, x + 5.6, y + 5.6) if kind == "hole" else cell.box("m5", x - 0.6, y - 0.6, x + 3.5, y + 5.6)
-            if kind == "hole":
-                cell.box("tm1", x - 0.02, y - 0.02, x + 5.02, y + 5.02)
-                cell.via(x + 2.5, y + 2.5, "m5", "tm1")
+        if kind == "hole":
+            cell.box("m5", x - 0.6, y - 0.6, x + 5.6, y + 5.6)
+            cell.box("tm1", x - 0.02, y - 0.02, x + 5.02, y + 5.02)
+            cell.via(x + 2.5, y + 2.5, "m5", "tm1")
+            continue
+        if kind == "via":
+            cell.box("m5", x - 0.6, y - 0.6, x + 3.5, y + 5.6)
             continue
         if unit is None:
             unit = cell.layout.create_cell("cmim", "SG13_dev", {"w": "5u", "l": "5u"})
@@ -138,7 +140,7 @@ def capacitor_array(cell):
     cell.box("tm1", -1.87, 1.68, -0.02, 3.32)
     cell.box("tv1", -1.45, 2.29, -1.03, 2.71)
     cell.box("m5", -1.55, 2.19, -0.93, 2.81)
-    cell.via(-1.24, 2.5, "m4", "m5", pad=0.38)
+    cell.via(-1.24, 2.5, "m4", "m5")
     cell.box("tm1", x - 0.02, -0.02, -3.51, 5.02)
     cell.via(x + 1.6, 2.5, "m5", "tm1")
     cell.wire("m4", [(-1.24, 2.5), (-36.0, 2.5)])
@@ -340,10 +342,11 @@ def fraction_copy(layout, name, bottom=-42.0):
     x = -4 * PITCH + 2.5
     cell.box("m5", x - 0.6, -4 * PITCH - 3.2, x + 0.6, -4 * PITCH - 0.5)
     cell.via(x, -4 * PITCH - 2.8, "m2", "m5")
-    pins = cluster["pins"] + driver["pins"] + [("vss", x)]
-    for net, x in pins:
-        start = cluster["bottom"] if any(x == one for _, one in cluster["pins"]) else driver["bottom"] if x < -40 else -4 * PITCH - 2.8
-        cell.wire("m2", [(x, start), (x, bottom)])
+    pins = []
+    for group, start in ((cluster["pins"], cluster["bottom"]), (driver["pins"], driver["bottom"]), ([("vss", x)], -4 * PITCH - 2.8)):
+        for net, x in group:
+            cell.wire("m2", [(x, start), (x, bottom)])
+            pins.append((net, x))
     return cell, pins
 
 
@@ -389,11 +392,11 @@ def gate_via(cell, pad):
     return pad
 
 
-def pair(cell, kind, w, l, x, y, gate, first_w=None):
+def pair(cell, kind, w, l, x, y, gate):
     """Two devices that share the middle strip, the left one mirrored. Returns left, middle and right strips and the
     two gate pads."""
     width = l + 0.68
-    a = cell.mos(kind, first_w or w, l, x, y, gate=gate, mirror=True)
+    a = cell.mos(kind, w, l, x, y, gate=gate, mirror=True)
     b = cell.mos(kind, w, l, x + width - 0.3, y, gate=gate)
     return {"left": a["left"], "middle": b["left"], "right": b["right"], "gates": (a["gate"], b["gate"])}
 
