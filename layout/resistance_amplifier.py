@@ -546,16 +546,19 @@ def amplifiers(layout, name):
     used.append(("vss", "c4", plate_tap(cell, 21.3, top_y + 10.0)))
 
     # CHANNELS
+    # The twins of the hold and store pairs get neighbours of the same role in every channel.
     channels = {
         "c0": Channel(cell, -5.4, ["p2", "p1"]),
-        "c1": Channel(cell, 12.5, ["iref", "sense", "pass_gate", "stage1_out", "stage1_ref", "hold_ref", "null_ref",
-                                   "store_ref", "hold", "null_out", "store", "null_in", "fb", "beta"]),
-        "c2": Channel(cell, 41.2, ["bias_null", "null_tail", "naux_tail", "null_out", "null_ref", "store", "store_ref",
-                                   "null_in", "fb", "beta", "main_tail", "aux_tail", "stage1_out", "stage1_ref", "hold",
-                                   "hold_ref", "pass_gate"]),
-        "c3": Channel(cell, 70.4, ["bias_main", "stage1_ref", "stage1_out", "hold", "hold_ref", "fb", "beta"]),
-        "c4": Channel(cell, 78.2, ["vss", "stage1_out", "pass_gate", "store_ref", "store", "hold_ref", "hold"]),
+        "c1": Channel(cell, 12.5, ["iref", "sense", "pass_gate", "stage1_out", "hold", "null_out", "store", "vss",
+                                   "store_ref", "null_ref", "hold_ref", "stage1_ref", "null_in", "fb", "beta"]),
+        "c2": Channel(cell, 41.2, ["bias_null", "null_tail", "naux_tail", "null_out", "store", "store_ref", "null_ref",
+                                   "null_in", "fb", "beta", "pass_gate", "main_tail", "aux_tail", "stage1_out", "hold",
+                                   "hold_ref", "stage1_ref"]),
+        "c3": Channel(cell, 70.4, ["bias_main", "stage1_out", "hold", "hold_ref", "stage1_ref", "fb", "beta"]),
+        "c4": Channel(cell, 78.2, ["stage1_out", "pass_gate", "store", "store_ref", "vss", "hold", "hold_ref"]),
     }
+    cell.via(71.5, 11.5, "m1", "m2", ends=False)
+    used.append(("vss", "c1", (71.5, 11.5)))
     for net, side, (x, y) in used:
         if side in ("up", "down"):
             side = "c1" if y < 27 else "c2" if y < 56 else "c3"
@@ -566,7 +569,7 @@ def amplifiers(layout, name):
     for net, x, names in (("fb", 11.3, "c1 c2 c3"), ("beta", 13.15, "c1 c2 c3"), ("stage1_ref", 37.6, "c1 c2 c3"),
                           ("stage1_out", 38.4, "c1 c2 c3 c4"), ("null_ref", 36.9, "c1 c2"), ("null_out", 39.2, "c1 c2"),
                           ("null_in", 40.0, "c1 c2"), ("store", 43.0, "c1 c2 c4"), ("store_ref", 44.0, "c1 c2 c4"),
-                          ("hold", 76.5, "c1 c2 c3 c4"), ("hold_ref", 77.5, "c1 c2 c3 c4"), ("pass_gate", 78.8, "c1 c2 c4")):
+                          ("hold", 76.5, "c1 c2 c3 c4"), ("hold_ref", 77.5, "c1 c2 c3 c4"), ("pass_gate", 88.0, "c1 c2 c4")):
         names = names.split()
         tracks = [channels[one].track[net] for one in names]
         cell.wire("m2", [(x, min(tracks)), (x, max(tracks))])
