@@ -284,28 +284,27 @@ def top_plate_driver(cell, x0, y0):
     for x, w in ((3.6, 0.3), (9.6, 1), (14.4, 0.5)):
         cell.mos("n", w, 0.45, *at(x, -2.3 - w), gate="none")
         cell.box("poly", *at(x + 0.34, -2.3), *at(x + 0.74, 0))
-        cell.box("poly", *at(x + 0.25, -1.43), *at(x + 0.55, -0.97))
-        cell.box("cont", *at(x + 0.32, -1.28), *at(x + 0.48, -1.12))
-        cell.box("m1", *at(x + 0.27, -1.39), *at(x + 0.53, -1.01))
+        cell.box("poly", *at(x + 0.25, -1.93), *at(x + 0.55, -1.47))
+        cell.box("cont", *at(x + 0.32, -1.78), *at(x + 0.48, -1.62))
+        cell.box("m1", *at(x + 0.27, -1.89), *at(x + 0.53, -1.51))
         cell.box("m1", *at(x + 0.85, -2.3), *at(x + 1.06, 0))
         cell.box("m1", *at(x + 0.07, -4.1), *at(x + 0.23, -2.3 - w))
-    cell.wire("m1", [at(4.6, -1.2), at(9.98, -1.2)])
-    cell.wire("m1", [at(10.6, -1.2), at(14.78, -1.2)])
-    cell.wire("m1", [at(15.4, -1.2), at(16.4, -1.2)])
-    cell.via(*at(16.4, -1.2), "m1", "m4")
+    cell.wire("m1", [at(4.6, -1.7), at(9.98, -1.7)])
+    cell.wire("m1", [at(10.6, -1.7), at(14.78, -1.7)])
+    cell.wire("m1", [at(15.4, -1.7), at(16.4, -1.7)])
+    cell.via(*at(16.4, -1.7), "m1", "m4")
 
     # DELAY CAPACITOR
-    # The kit's 1.5 um cell has a TopMetal1 plate under the least width, so a wider plate is drawn over it.
-    cell.pcell("cmim", *at(5.5, -9.0), w="1.5u", l="1.5u")
-    cell.box("tm1", *at(5.43, -9.07), *at(9.4, -7.43))
-    cell.box("tv1", *at(8.5, -8.46), *at(8.92, -8.04))
-    cell.box("m5", *at(8.4, -8.56), *at(9.02, -7.94))
-    cell.via(*at(8.71, -8.25), "m2", "m5")
-    cell.wire("m2", [at(8.71, -8.25), at(8.71, -1.2)])
-    cell.box("v1", *at(8.615, -1.295), *at(8.805, -1.105))
-    cell.box("m5", *at(5.9, -7.0), *at(6.6, -6.2))
-    cell.via(*at(6.25, -6.5), "m1", "m5")
-    cell.box("m1", *at(6.15, -6.5), *at(6.35, -4.5))
+    # Placed over the first stage, so its top plate drops straight onto the delay1 wire; every femtofarad of wiring
+    # on delay1 lengthens the top plate's delay by about 8 %. The kit's 1.5 um cell has a TopMetal1 plate under the
+    # least width, so a wider plate is drawn over it.
+    cell.pcell("cmim", *at(5.4, -2.45), w="1.5u", l="1.5u")
+    cell.box("tm1", *at(5.33, -2.52), *at(9.14, -0.88))
+    cell.box("tv1", *at(8.3, -1.91), *at(8.72, -1.49))
+    cell.box("m5", *at(8.2, -2.01), *at(8.82, -1.39))
+    cell.via(*at(8.51, -1.7), "m1", "m5", ends=False)
+    cell.box("m5", *at(5.8, -4.8), *at(6.5, -3.0))
+    cell.via(*at(6.15, -4.5), "m1", "m5", ends=False)
 
     # RAILS, WELLS AND PINS
     cell.tap("n", *at(-0.6, 11.0), *at(16.0, 12.0))
@@ -314,7 +313,7 @@ def top_plate_driver(cell, x0, y0):
     cell.box("psd", *at(-0.3, -0.45), *at(15.7, 10.45))
     cell.box("tgo", *at(-1.6, -5.3), *at(16.8, 12.8))
     pins = []
-    for net, x, y in (("vdd", 0.8, 11.5), ("bias", 1.34, -0.44), ("vss", 2.4, -4.5), ("reset", 4.0, -1.2)):
+    for net, x, y in (("vdd", 0.8, 11.5), ("bias", 1.34, -0.44), ("vss", 2.4, -4.5), ("reset", 4.0, -1.7)):
         if net in ("vdd", "vss"):
             cell.via(*at(x, y), "m1", "m2", ends=False)
         if net == "reset":
@@ -324,7 +323,7 @@ def top_plate_driver(cell, x0, y0):
             x = -1.0
         cell.wire("m2", [at(x, y), at(x, -12.0)])
         pins.append((net, x0 + x))
-    return {"top": at(16.4, -1.2), "pins": pins, "bottom": y0 - 12.0}
+    return {"top": at(16.4, -1.7), "pins": pins, "bottom": y0 - 12.0}
 
 
 def fraction_copy(layout, name, bottom=-42.0):
@@ -335,7 +334,7 @@ def fraction_copy(layout, name, bottom=-42.0):
     cluster = switch_cluster(cell, x_exit - 1.81, -34.0)
     cell.wire("m4", [(x_exit, -4 * PITCH - 0.4), cluster["tap"]])
     cell.wire("m4", [cluster["beta"], (44.0, cluster["beta"][1])])
-    driver = top_plate_driver(cell, -53.4, 3.7)
+    driver = top_plate_driver(cell, -53.4, 4.2)
     cell.wire("m4", [(-36.0, 2.5), (driver["top"][0], 2.5), driver["top"]])
 
     # GROUND OF THE ARRAY
