@@ -54,7 +54,7 @@ The tap's capacitance to ground, with the top unit's extra 0.23 fF to its tap, l
 
 ## Results
 
-DRC (kit deck, zero errors), LVS (match) and pex pass, and `signoff run signoff/resistance_amplifier.toml` ends SIGNOFF PASS with the planted fault caught by LVS. Figures from `refamp` on the extracted layout at each corner, against the schematic without wire loads (working state of this branch):
+DRC (kit deck, zero errors), LVS (match) and pex pass, and `signoff run signoff/resistance_amplifier.toml` ends SIGNOFF PASS with the planted fault caught by LVS. Figures from `refamp` on the extracted layout at each corner, against the schematic without wire loads (commit 9b2c2d3):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -67,20 +67,20 @@ DRC (kit deck, zero errors), LVS (match) and pex pass, and `signoff run signoff/
 | tap_b_step_mv (copy B's tap as copy A's top plate falls), extracted | -0.0054 | -0.0132 | -0.0105 |
 | tap_a_step_mv (copy A's tap as copy B's top plate falls), extracted | -0.0040 | -0.0044 | -0.0076 |
 
-The schematic gives steps below 0.001 mV. The largest extracted step, 13 uV, is 0.05 % of beta. Each refamp run takes about 11 s of CPU extracted and 9 s on the schematic. The higher ripple comes from the 0.7 fF that each phase still has to sense inside the T-switch clusters, where sense runs between the two phase gates.
+The schematic gives steps below 0.001 mV. The largest extracted step, 13 uV, is 0.05 % of beta. Each refamp run takes about 11 s of CPU extracted and 9 s on the schematic. The higher ripple comes from the 0.7 fF that each phase still has to sense.
 
 The whole timer with the extracted block (`osc`, tt, layout of commit 27a9ed1, before the twins' channel order and the delay capacitor were moved) runs at 0.9830 kHz and 35.4 nW in 316 s of CPU, against 1.0006 kHz and 35.7 nW in 308 s on the schematic with wire loads (commit 10d00aa), one run at a time on this machine. The 1.8 % drop follows the lower forced voltage.
 
 ## Failures met
 
 - The first bus put p2 beside iref over 300 um (11.7 fF), so each phase edge drove about 200 nA spikes into iref and the forced voltage read -1.48 % at tt. The phases now lie at the bottom of the bus with a ground track above them, and iref is labelled where it leaves the amplifiers, so its track crosses no phase drop (0.13 fF left, then none).
-- With sense between the two phase drops of each T-switch cluster, 1.7 fF reached sense from each phase. Sense now leaves the cluster beyond its ground pin (0.7 fF left, mostly inside the cluster).
+- With sense between the two phase drops of each T-switch cluster, 1.7 fF reached sense from each phase. Sense now leaves the cluster beyond its ground pin (0.7 fF left).
 
 ## Open points
 
 - The layout lowers beta by about 2 %, so the timer runs 1.8 % slow at tt. The frequency must be centred again once the timing capacitors are drawn; no size was changed here.
 - The top plate rises later than on the schematic, because delay1 carries about 2.4 fF of wiring (0.8 fF of it the delay capacitor's own plate and via) beside its 3.4 fF capacitor and the next stage's gates. `hold_ra` gives a top-plate delay of 1.37 us at tt and 1.67 us at slow_cold (1.03 and 1.24 us on the schematic), and the plate is up 2.0 us after the reset phase falls at tt. Placing the capacitor over the first stage brought the delay down from 1.50 us at tt. Where the non-overlap gap is shorter, the tap connects to beta while still rising; this costs nothing as long as beta holds the other copy's equal value.
 - `hold_ra.sp` stops 2.1 us after its last p2 edge, and its top_done measure then finds no rising edge at slow_cold and at tt with 70 C and 1.6 V (on the schematic it had 0.1 us to spare). With the drawn block in `signoff/tick.toml`, rows beta_hold, null_hold and their low-supply-hot twins are therefore not measured there until the bench runs a few microseconds longer.
-- Without its wire loads the schematic's nulling loop settles in 6 periods at fast_hot; the extracted block settles in 2.
+- Without its wire loads the schematic's nulling loop settles in 6 periods at fast_hot; the extracted block settles in 3.
 - Magic extracts each rppd body as a floating node with about 100 fF to ground and 12 fF to its neighbours. These nodes touch no real net.
 - CI must run `make gds` before `signoff run`; it needs KLayout with the kit's PCells (`KLAYOUT_PATH`), which this machine has.
