@@ -44,7 +44,7 @@ cp2b p2b 0 90f
 * stepping fails first, every floating node leaks about 1 pA for the rest of the run.
 optran 0 0 0 100n 10u 0
 save v(vdd) v(xdut.tap_a) v(xdut.tap_b) v(xdut.hold) v(xdut.hold_ref) v(xdut.store) v(xdut.store_ref) v(p1) v(p2) v(xdut.xcopy_a.top) v(xdut.xcopy_b.top)
-tran 0.5u 8m 0 5u
+tran 0.5u 8.02m 0 5u
 
 * HELD HALF PERIODS
 * Copy A and the hold capacitor hold in the p1 of the eighth period, copy B and the
