@@ -20,6 +20,10 @@ cw_rx rx 0 5f            ; MCU's input gate
 .tran 2u {stop}
 .control
 save v(clk_out)
+* From 0.8 V every operating point method fails, and a failed source stepping leaves gmin
+* (1 pS) from every node to ground for the whole run, so only the transient op is used.
+* A failed direct iteration ahead of it leaves NaN behind.
+optran 0 0 0 50n 10u 0
 run
 set wr_singlescale
 wrdata clk_out.txt v(clk_out)
