@@ -31,6 +31,9 @@ xcompare1 vdd 0 ramp1 vr bias p1 out1 comparator
 xcompare2 vdd 0 ramp2 vr bias p2 out2 comparator
 
 .control
+* The operating point comes from ngspice's transient op alone. A failed source stepping
+* leaves gmin on every node for the rest of the run, and the held tap leaks through it.
+optran 0 0 0 100n 10u 0
 tran 0.5u 4.5m
 let target = v(vdd)/3
 meas tran vr_early find v(vr) at=3.01m

@@ -2,18 +2,18 @@
 
 * COPY A (drives vr in p1, reset in p2)
 * Top plate on the driven side, so the bottom-plate parasitic never loads the tap.
-* The units are large because the enabled comparator's input device takes about 1.8 fC
-* from vr as its channel forms near the trip. On 1 pF copies that moved vr by 0.27 %.
-xtop_a tap_a top_a cap_cmim w=32u l=32u          ; 1.54 pF unit, 4.6 pF a copy
-xbot_a1 tap_a vss cap_cmim w=32u l=32u
-xbot_a2 tap_a vss cap_cmim w=32u l=32u
+* The enabled comparator's input device takes charge from vr as its channel forms near
+* the trip. Copies of 2 pF keep that droop near half of its 0.1 % budget.
+xtop_a tap_a top_a cap_cmim w=21.2u l=21.2u      ; 0.68 pF unit, 2 pF a copy
+xbot_a1 tap_a vss cap_cmim w=21.2u l=21.2u
+xbot_a2 tap_a vss cap_cmim w=21.2u l=21.2u
 xreset_a tap_a p2 vss vss sg13_hv_nmos w=0.3u l=1u     ; long enough for sub-pA leakage at 70 C
 xselect_a vr p1 tap_a vss sg13_hv_nmos w=0.3u l=1u     ; long enough for sub-pA leakage at 70 C
 
 * COPY B (drives vr in p2, reset in p1)
-xtop_b tap_b top_b cap_cmim w=32u l=32u
-xbot_b1 tap_b vss cap_cmim w=32u l=32u
-xbot_b2 tap_b vss cap_cmim w=32u l=32u
+xtop_b tap_b top_b cap_cmim w=21.2u l=21.2u
+xbot_b1 tap_b vss cap_cmim w=21.2u l=21.2u
+xbot_b2 tap_b vss cap_cmim w=21.2u l=21.2u
 xreset_b tap_b p1 vss vss sg13_hv_nmos w=0.3u l=1u
 xselect_b vr p2 tap_b vss sg13_hv_nmos w=0.3u l=1u
 
@@ -37,6 +37,6 @@ xnb y b vss vss sg13_hv_nmos w=0.3u l=0.45u
 .ends threshold_nor2
 
 .subckt threshold_inv vdd vss a y
-xp y a vdd vdd sg13_hv_pmos w=0.6u l=0.45u      ; 1.54 pF top plate in well under 1 us
+xp y a vdd vdd sg13_hv_pmos w=0.6u l=0.45u      ; 0.68 pF top plate in well under 1 us
 xn y a vss vss sg13_hv_nmos w=0.3u l=0.45u
 .ends threshold_inv
