@@ -1,26 +1,28 @@
 # Comparator input charge on the V_R tap
 
-The hold bench of the threshold first loaded vr with one 20/10 um PMOS gate per comparator and fixed tails. With both real comparators in their place (each enabled in its own phase, its input ramped to just under VDD/3 so that it never trips), vr fell through every half period:
+The hold bench of the threshold first loaded vr with one 20/10 um PMOS gate per comparator and fixed tails. It now loads vr with both real comparators, each enabled in its own phase with its input ramped to just under VDD/3, so that neither trips. The droop over a held half period then grew, for two reasons.
 
-| Bench state | tt | tt, 70 C, 1.6 V |
+## Leak from a failed operating point
+
+At fast_hot with 70 C and 1.6 V, and in some runs at tt, every stepping method of the operating point failed, and ngspice fell back to its transient operating point. After a failed source stepping, ngspice keeps gmin (1 pS) from every node to ground for the rest of the run (`timer-low-supply-start.md`). The held tap leaked through it. The first figures below were taken with that leak, so they read too high. `hold_vr.sp` now takes the transient operating point directly, as `hold_ra.sp` already did.
+
+| Bench state | tt | fast_hot, 70 C, 1.6 V |
 |---|---|---|
-| gate stand-ins, 1.02 pF copies | 0.0003 % | (not run) |
-| real comparators, inputs fixed at VDD/4, 1.02 pF copies | 0.39 % | 0.41 % |
-| real comparators, ramped inputs, 1.02 pF copies | 0.27 % | 0.27 % |
-| the same with a first stage that stays on when disabled | 0.26 % | 0.26 % |
-| real comparators, ramped inputs, 3.1 pF copies | 0.10 % | 0.10 % |
-| real comparators, ramped inputs, 4.6 pF copies | 0.069 % | 0.068 % |
+| real comparators, fixed inputs, 1 pF copies, with the leak | 0.39 % | (not run) |
+| real comparators, ramped inputs, 1 pF copies, with the leak | 0.27 % | (not run) |
+| real comparators, ramped inputs, 1 pF copies | 0.088 % | 0.085 % |
+| real comparators, ramped inputs, 2 pF copies | 0.048 % | 0.046 % |
 
-Runs: `signoff sim signoff/tick.toml hold_vr --corner tt` on the schematic, working state of this change.
+Runs: `signoff sim signoff/tick.toml hold_vr --corner C` on the schematic, working state of this change.
 
-## Cause
+## Input charge of the comparator
 
-With fixed inputs the disabled comparator's tail floats once its switch opens and decays through leakage from about 1.18 to 0.96 V over the half period (scratch copy of the bench at slow_cold, 70 C, 1.6 V). The inn device's gate follows it through its gate capacitance, and vr with it.
+Without the leak, most of the droop comes from the enabled comparator. As the ramp nears vr, the inn device (60 um2 of gate) turns on and its channel charge builds. That charge is drawn from vr, about 0.6 fC at tt. It scales with the gate area, which the comparator's offset needs. With 1 pF copies the droop was 0.079 to 0.089 % over the corners and points of the bench, close to the 0.1 % of row `vr_hold`.
 
-With ramped inputs, as in the timer, most of the droop comes from the enabled comparator. As the ramp nears vr, the inn device (60 um2 of gate) turns on and its channel charge builds. That charge, about 1.8 fC at tt, is drawn from vr. Keeping the first stage on while disabled removed the tail decay but changed the droop by only 0.01 %, so it was left out. The charge scales with the gate area, which the comparator's offset needs.
+We made the copies twice as large (three units of 0.68 pF, 21.2 x 21.2 um). The droop is now 0.043 to 0.048 % at every corner and at 70 C with 1.6 V. The top plates take twice the charge each period, an estimated 1.5 nW more at tt.
 
-## Fix
+We also tried a first stage that stays on while the comparator is disabled. It removed the decay of the idle comparator's floating tail but moved the droop by only 0.01 %, so it was left out.
 
-The V_R copies were made 4.5 times larger, three units of 1.54 pF each (32 x 32 um). The droop falls in proportion to 0.069 % at tt, 0.020 % at slow_cold, 0.021 % at fast_hot and 0.079 % at fast_hot with 1.6 V (row `vr_hold`, limit 0.1 %). The top plates now take more charge each period, which costs about 5 nW at tt (40.9 nW against 35.7 nW in `osc` at tt, schematic, working state of this change).
+## The planted fault
 
-The planted fault (a select switch at minimum length) leaks the same current as before into a tap 4.5 times larger, so it now shows only at 70 C and 1.6 V, where it gives 0.118 %. The fault is aimed at that row.
+The fault `short_select_switch` (the select switch of copy B at minimum length) no longer fails `vr_hold`. Without the simulator's leak, a 0.3/0.45 um hv switch leaks too little at 70 C to show on a 2 pF tap (0.028 to 0.048 %). It stays listed as a fault that is not caught. A second fault, `thin_oxide_select_switch`, draws the same switch as a thin-oxide low-voltage device, which gives 7.1 % at fast_hot.
