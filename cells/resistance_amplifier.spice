@@ -2,8 +2,8 @@
 
 * BETA FRACTION
 * Copy A drives beta in p1 and is reset in p2, copy B the other way round.
-xcopy_a vdd vss bias_null p2 p1 sense beta tap_a resistance_amplifier_copy
-xcopy_b vdd vss bias_null p1 p2 sense beta tap_b resistance_amplifier_copy
+xcopy_a vdd vss bias_null p2 p1 p1b sense beta tap_a resistance_amplifier_copy
+xcopy_b vdd vss bias_null p1 p2 p2b sense beta tap_b resistance_amplifier_copy
 
 * MAIN AMPLIFIER, FIRST STAGE
 xmain_tail main_tail bias_main vdd vdd sg13_hv_pmos w=12.5u l=10u      ; 1.0 nA
@@ -45,7 +45,7 @@ xres16 r15 vss vss rppd w=0.5u l=984u
 * NULLING AMPLIFIER
 * The store node and the gate it drives are separate ports, joined here, so that a
 * testbench can open the auto-zero loop between them.
-xnull vdd vss bias_null fb beta p1 p2 null_out null_ref store store store_ref resistance_amplifier_null
+xnull vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store store_ref resistance_amplifier_null
 
 * HOLD SWITCHES
 * In p2 the input error of the main amplifier is sensed and the output goes onto the hold
@@ -56,14 +56,17 @@ xhold_ref_switch hold_ref p2 null_ref vss sg13_hv_nmos w=0.3u l=0.45u
 xhold_cap hold vss cap_cmim w=20u l=20u                 ; 0.6 pF, nulling settles in three periods
 xhold_ref_cap hold_ref vss cap_cmim w=20u l=20u
 
-* UNUSED PHASES
-* p1b and p2b are not used. Every switch is an NMOS, because beta and the taps sit near
-* 32 mV, where a PMOS switch never conducts.
+* DUMMY SWITCHES ON SENSE
+* Every phase edge moves two T-switch devices on sense, one in each copy. A full-size dummy
+* on each complementary phase takes their channel charge back, so sense and iref jump less
+* at the edges. Both are drawn beside the pass device.
+xdummy_sense1 sense p1b sense vss sg13_hv_nmos w=0.3u l=0.45u
+xdummy_sense2 sense p2b sense vss sg13_hv_nmos w=0.3u l=0.45u
 .ends resistance_amplifier
 
 
 * Nulling amplifier with its input and store switches
-.subckt resistance_amplifier_null vdd vss bias_null fb beta p1 p2 null_out null_ref store store_gate store_ref
+.subckt resistance_amplifier_null vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store_gate store_ref
 
 * AMPLIFIER
 * Single stage. Its diode node null_ref is also the reference of both nulling inputs.
@@ -86,11 +89,19 @@ xstore_switch store p1 null_out vss sg13_hv_nmos w=0.3u l=0.45u
 xstore_ref_switch store_ref p1 null_ref vss sg13_hv_nmos w=0.3u l=0.45u
 xstore_cap store vss cap_cmim w=20u l=20u               ; 0.6 pF
 xstore_ref_cap store_ref vss cap_cmim w=20u l=20u
+
+* INPUT SWITCH DUMMIES
+* Half-size, on the complementary phases. null_in floats in the gap after p1 and then joins
+* beta with copy B, so it has a dummy of its own. Without it copy B holds about 0.25 %
+* below copy A.
+xdummy_fb fb p1b fb vss sg13_hv_nmos w=0.15u l=0.45u
+xdummy_in null_in p1b null_in vss sg13_hv_nmos w=0.15u l=0.45u
+xdummy_beta beta p2b beta vss sg13_hv_nmos w=0.15u l=0.45u
 .ends resistance_amplifier_null
 
 
 * One fraction copy with its switches and top-plate driver
-.subckt resistance_amplifier_copy vdd vss bias reset drive sense beta tap
+.subckt resistance_amplifier_copy vdd vss bias reset drive drive_bar sense beta tap
 
 * CAPACITORS
 xunit_top top tap cap_cmim w=5u l=5u
@@ -108,9 +119,13 @@ xreset_gnd reset_mid reset vss vss sg13_hv_nmos w=0.3u l=0.45u
 xreset_mid reset_mid drive sense vss sg13_hv_nmos w=0.3u l=0.45u
 
 * OUTPUT T-SWITCH
+* Every switch is an NMOS, because the taps sit near 32 mV, where a PMOS never conducts.
+* beta floats in the non-overlap gap, so a half-size dummy on the complementary phase takes
+* back the channel charge that the output switch leaves on it when it opens.
 xout_tap tap drive out_mid vss sg13_hv_nmos w=0.3u l=0.45u
 xout_beta out_mid drive beta vss sg13_hv_nmos w=0.3u l=0.45u
 xout_mid out_mid reset sense vss sg13_hv_nmos w=0.3u l=0.45u
+xdummy_beta beta drive_bar beta vss sg13_hv_nmos w=0.15u l=0.45u
 
 * TOP-PLATE DRIVER
 * Three starved stages. The first delays the rise by about 1 us after the reset switch

@@ -51,18 +51,27 @@ class Cell:
 
     def mos(self, kind, w, l, x, y, gate="top", mirror=False):
         """An sg13_hv device with its active area's lower left corner at (x, y) and its gate contacted above, below or
-        not at all. Returns the Metal1 pins: the left and right diffusion strips as (x, bottom, top) and the gate pad."""
-        width = l + 0.68
+        not at all. Returns the Metal1 pins: the left and right diffusion strips as (x, bottom, top) and the gate pad.
+        Under 0.3 um the kit draws a narrow channel between 0.3 um contact pads, and the gate moves 0.03 um right."""
+        narrow = w < 0.3
+        poly = 0.37 if narrow else 0.34
+        height = max(w, 0.3)
+        width = l + 2 * poly
         self.pcell("nmosHV" if kind == "n" else "pmosHV", x + width if mirror else x, y, mirror, w=w, l=l, ng="1")
-        gate_x = x + 0.34 + l / 2
+        gate_x = x + poly + l / 2
         if gate in ("top", "none"):
-            edge, out = y + w, 1
+            edge, out = y + height, 1
         else:
             edge, out = y, -1
-        pins = {"left": (x + 0.15, y, y + w), "right": (x + l + 0.53, y, y + w), "gate": (gate_x, edge + out * 0.44)}
+        pins = {"left": (x + 0.15, y, y + height), "right": (x + l + 2 * poly - 0.15, y, y + height),
+                "gate": (gate_x, edge + out * 0.44)}
+        if narrow:
+            # The kit's pads carry Metal1 0.02 um short of their edges; fill it, so leads meet them as on wider devices.
+            for strip, _, _ in (pins["left"], pins["right"]):
+                self.box("m1", strip - 0.08, y, strip + 0.08, y + height)
         if gate == "none":
             return pins
-        self.box("poly", x + 0.34, edge, x + 0.34 + l, edge + out * 0.68)
+        self.box("poly", x + poly, edge, x + poly + l, edge + out * 0.68)
         self.box("poly", gate_x - 0.15, edge + out * 0.25, gate_x + 0.15, edge + out * 0.68)
         self.box("cont", gate_x - 0.08, edge + out * 0.36, gate_x + 0.08, edge + out * 0.52)
         self.box("m1", gate_x - 0.13, edge + out * 0.25, gate_x + 0.13, edge + out * 0.63)
@@ -210,11 +219,12 @@ def capacitor_array(cell):
 
 def switch_cluster(cell, x0, y0):
     """The reset and output T-switches around the tap. The upper row holds ground, reset middle, tap, output middle and
-    beta; the lower row the two devices that drive the middles to sense. Tap and beta leave upwards on Metal4 and the
-    phases come from below, so no phase wire passes the held nodes."""
+    beta, then the half-size dummy on beta; the lower row the two devices that drive the middles to sense. Tap and beta
+    leave upwards on Metal4 and the phases come from below, so no phase wire passes the held nodes."""
     h = 1.6
     for k in range(4):
         cell.mos("n", 0.3, 0.45, x0 + 0.83 * k, y0 + h, gate="bottom")
+    dummy = cell.mos("n", 0.15, 0.45, x0 + 0.83 * 4, y0 + h, gate="bottom")
     for k in (1, 2):
         cell.mos("n", 0.3, 0.45, x0 + 0.83 * k, y0, gate="bottom")
     column = [x0 + 0.83 * c + 0.15 for c in range(5)]
@@ -230,15 +240,20 @@ def switch_cluster(cell, x0, y0):
     for k in range(4):
         cell.box("v1", gate[k] - 0.095, upper - 0.095, gate[k] + 0.095, upper + 0.095)
     cell.wire("m2", [(gate[1], upper), (x0 - 0.8, upper), (x0 - 0.8, y0 - 6.0)])
-    cell.wire("m2", [(gate[2], upper), (x0 + 4.4, upper), (x0 + 4.4, y0 - 6.0)])
+    cell.wire("m2", [(gate[2], upper), (gate[3], upper), (gate[3], y0 - 2.4)])
     for k, level in ((1, -2.4), (2, -1.6)):
         cell.box("v1", gate[k] - 0.095, lower - 0.095, gate[k] + 0.095, lower + 0.095)
         cell.wire("m2", [(gate[k], lower), (gate[k], y0 + level)])
         cell.via(gate[k], y0 + level, "m2", "m3")
     cell.via(x0 - 0.8, y0 - 1.6, "m2", "m3")
-    cell.via(x0 + 4.4, y0 - 2.4, "m2", "m3")
+    cell.via(gate[3], y0 - 2.4, "m2", "m3")
+    cell.via(x0 + 4.6, y0 - 2.4, "m2", "m3")
+    cell.wire("m2", [(x0 + 4.6, y0 - 2.4), (x0 + 4.6, y0 - 6.0)])
     cell.wire("m3", [(x0 - 0.8, y0 - 1.6), (gate[2], y0 - 1.6)])
-    cell.wire("m3", [(gate[1], y0 - 2.4), (x0 + 4.4, y0 - 2.4)])
+    cell.wire("m3", [(gate[1], y0 - 2.4), (x0 + 4.6, y0 - 2.4)])
+    drive_bar = dummy["gate"][0]
+    cell.box("v1", drive_bar - 0.095, upper - 0.095, drive_bar + 0.095, upper + 0.095)
+    cell.wire("m2", [(drive_bar, upper), (drive_bar, y0 - 6.0)])
 
     # SENSE, TAP, BETA, GROUND
     cell.box("m1", column[2] - 0.08, y0 - 3.4, column[2] + 0.08, y0)
@@ -251,13 +266,17 @@ def switch_cluster(cell, x0, y0):
     for c in (2, 4):
         cell.box("m1", column[c] - 0.08, y0 + h + 0.3, column[c] + 0.08, y0 + h + 1.2)
         cell.via(column[c], y0 + h + 1.05, "m1", "m4")
+    outer = dummy["right"][0]
+    cell.box("m1", outer - 0.08, y0 + h, outer + 0.08, y0 + h + 1.02)
+    cell.box("m1", column[4] - 0.08, y0 + h + 0.86, outer + 0.08, y0 + h + 1.02)
     cell.box("m1", x0 - 2.5, y0 + h, column[0] + 0.08, y0 + h + 0.3)
     cell.ring("p", x0 - 2.0, y0 - 4.0, x0 + 5.4, y0 + h + 2.0)
     cell.via(x0 + 5.6, y0 - 4.5, "m1", "m2", ends=False)
     cell.wire("m2", [(x0 + 5.6, y0 - 4.5), (x0 + 5.6, y0 - 6.0)])
-    cell.box("tgo", x0 - 0.5, y0 - 0.8, x0 + 3.95, y0 + h + 0.85)
+    cell.box("tgo", x0 - 0.5, y0 - 0.8, x0 + 4.85, y0 + h + 0.85)
     return {"tap": (column[2], y0 + h + 1.05), "beta": (column[4], y0 + h + 1.05),
-            "pins": [("reset", x0 - 0.8), ("drive", x0 + 4.4), ("vss", x0 + 5.6), ("sense", x0 + 6.8)], "bottom": y0 - 6.0}
+            "pins": [("reset", x0 - 0.8), ("drive_bar", drive_bar), ("drive", x0 + 4.6), ("vss", x0 + 5.6),
+                     ("sense", x0 + 6.8)], "bottom": y0 - 6.0}
 
 
 def top_plate_driver(cell, x0, y0):
@@ -441,6 +460,20 @@ def amplifiers(layout, name):
             up(net, strip, up_a)
         gate("p1", group["gates"][0], "c0")
         gate("p2", group["gates"][1], "c0")
+
+    # INPUT SWITCH DUMMIES
+    # Half-size, on the end strips of the first chain, and one on null_in between the second and third chains.
+    fb_dummy = cell.mos("n", 0.15, 0.45, -0.89, 0.0, gate="bottom")
+    up("fb", fb_dummy["left"], up_a)
+    gate("p1b", fb_dummy["gate"], "c0")
+    beta_dummy = cell.mos("n", 0.15, 0.45, 1.66, 0.0, gate="bottom")
+    up("beta", beta_dummy["right"], up_a)
+    gate("p2b", beta_dummy["gate"], "c0")
+    input_dummy = cell.mos("n", 0.15, 0.45, 6.4, 0.0, gate="bottom")
+    up("null_in", input_dummy["left"], up_a)
+    up("null_in", input_dummy["right"], up_a)
+    gate("p1b", input_dummy["gate"], "c0")
+
     loads = [pair(cell, "n", 1.5, 10, 12.0, 0.0, "top"), pair(cell, "n", 3, 10, 36.0, 0.0, "top")]
     for group, (left, right, gates) in zip(loads, (("null_ref", "null_out", "null_ref"), ("stage1_ref", "stage1_out", "stage1_ref"))):
         up(left, group["left"], up_a)
@@ -456,8 +489,22 @@ def amplifiers(layout, name):
     up("iref", passing["left"], up_a)
     up("sense", passing["right"], up_a)
     gate("pass_gate", passing["gate"], "c1")
-    cell.ring("p", -2.0, -2.2, 77.5, 11.0)
-    cell.box("tgo", -1.0, -1.2, 76.5, 9.8)
+
+    # DUMMIES ON SENSE
+    # One full-size dummy for each phase, joined to the pass device's source strip by a Metal1 bar, their gates led
+    # straight down to pins of their own.
+    sense_dummies = chain(cell, 76.2, 0.0)
+    for strip in ("left", "middle", "right"):
+        x = sense_dummies[strip][0]
+        cell.box("m1", x - 0.08, 0.3, x + 0.08, 0.76)
+    cell.box("m1", passing["right"][0] - 0.08, 0.6, sense_dummies["right"][0] + 0.08, 0.76)
+    phase_pins = []
+    for net, pad in zip(("p1b", "p2b"), sense_dummies["gates"]):
+        gate_via(cell, pad)
+        cell.wire("m2", [pad, (pad[0], -8.0)])
+        phase_pins.append((net, pad[0]))
+    cell.ring("p", -2.0, -2.2, 79.6, 11.0)
+    cell.box("tgo", -1.3, -1.2, 78.6, 9.8)
 
     # ROW B2
     y2 = 27.0
@@ -547,7 +594,7 @@ def amplifiers(layout, name):
     # CHANNELS
     # The twins of the hold and store pairs get neighbours of the same role in every channel.
     channels = {
-        "c0": Channel(cell, -5.4, ["p2", "p1"]),
+        "c0": Channel(cell, -7.0, ["p2b", "p1b", "p2", "p1"]),
         "c1": Channel(cell, 12.5, ["iref", "sense", "pass_gate", "stage1_out", "hold", "null_out", "store", "vss",
                                    "store_ref", "null_ref", "hold_ref", "stage1_ref", "null_in", "fb", "beta"]),
         "c2": Channel(cell, 41.2, ["bias_null", "null_tail", "naux_tail", "null_out", "store", "store_ref", "null_ref",
@@ -580,9 +627,11 @@ def amplifiers(layout, name):
     bottom = -8.0
     pins = []
     for net, x, source in (("bias_main", -4.5, "c3"), ("bias_null", -5.3, "c2"), ("fb", -6.1, "c1"), ("p1", -7.7, "c0"),
-                           ("p2", -8.5, "c0"), ("sense", 81.5, "c1"), ("iref", 82.3, "c1")):
+                           ("p2", -8.5, "c0"), ("p1b", -9.3, "c0"), ("p2b", -10.1, "c0"), ("sense", 81.5, "c1"),
+                           ("iref", 82.3, "c1")):
         channels[source].stub(net, x, bottom)
         pins.append((net, x))
+    pins += phase_pins
     cell.via(-2.5, 75.0, "m1", "m2", ends=False)
     cell.wire("m2", [(-2.5, 75.0), (-6.9, 75.0), (-6.9, bottom)])
     pins.append(("vdd", -6.9))
@@ -671,7 +720,7 @@ def build(layout):
     top.place(amp.cell, 0.0, 0.0)
     top.place(copy.cell, -58.0, copy_y)
     top.place(copy.cell, 160.0, copy_y, mirror=True)
-    bank_y = -27.0
+    bank_y = -30.0
     top.place(bank.cell, -113.0, bank_y)
 
     # SHIELDS BETWEEN THE COPIES
@@ -690,11 +739,11 @@ def build(layout):
     # BUS
     # Phases lie at the bottom of the bus, furthest from the circuit, with ground between them and the rest; every
     # block drops its pins onto it on Metal2.
-    order = ["p1", "p2", "vss", "iref", "sense", "fb", "bias_null", "bias_main", "vdd"]
-    bus = Channel(top, -24.0, order, pitch=1.5)
+    order = ["p1b", "p2b", "p1", "p2", "vss", "iref", "sense", "fb", "bias_null", "bias_main", "vdd"]
+    bus = Channel(top, -27.0, order, pitch=1.5)
     pin_y = copy_y - 42.0
-    copy_a = {"reset": "p2", "drive": "p1"}
-    copy_b = {"reset": "p1", "drive": "p2"}
+    copy_a = {"reset": "p2", "drive": "p1", "drive_bar": "p1b"}
+    copy_b = {"reset": "p1", "drive": "p2", "drive_bar": "p2b"}
     top_pins = [(copy_a.get(net, net), -58.0 + x, pin_y) for net, x in copy_pins]
     top_pins += [(copy_b.get(net, net), 160.0 - x, pin_y) for net, x in copy_pins]
     top_pins += [(net, x, -8.0) for net, x in amp_pins] + walls
@@ -712,10 +761,6 @@ def build(layout):
             continue
         top.wire("m3", [(left, bus.track[net]), (bus.reach[net][0], bus.track[net])])
         top.label("m3", net, left + 0.3, bus.track[net])
-    for k, net in enumerate(("p1b", "p2b")):
-        y = bus.track["p1"] - 1.5 - k * 1.0
-        top.wire("m3", [(left, y), (left + 3.0, y)])
-        top.label("m3", net, left + 0.3, y)
     return top
 
 
