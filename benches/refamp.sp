@@ -43,7 +43,7 @@ cp2b p2b 0 90f
 * The operating point comes from ngspice's transient op alone. When gmin or source
 * stepping fails first, every floating node leaks about 1 pA for the rest of the run.
 optran 0 0 0 100n 10u 0
-save i(vmeter) i(vsupply) v(sense) v(xdut.beta) v(xdut.hold) v(xdut.hold_ref) v(vdd)
+save i(vmeter) i(vsupply) v(sense) v(xdut.beta) v(xdut.hold) v(xdut.hold_ref) v(vdd) v(p1) v(p2)
 save v(xdut.xcopy_a.top) v(xdut.xcopy_b.top) v(xdut.tap_a) v(xdut.tap_b)
 tran 0.5u 15m 0 5u
 
@@ -120,6 +120,37 @@ if abs(top_a_before - top_a_earlier) > 2e-3
   let own_a = (tap_a_before - tap_a_earlier)/(top_a_before - top_a_earlier)*(top_a_after - top_a_before)
 end
 
+* BETA AT THE PHASE EDGES
+* Each step is read from 0.5 us before the edge to 1 us after it, which lies inside the
+* non-overlap gap when a copy lets go and after the charge sharing when the next one
+* connects. The held values are averaged over each copy's own half period.
+let mid = 0.5*v(vdd)[0]
+meas tran a_off when v(p1)=$&mid fall=1 td=12.1m
+meas tran b_on when v(p2)=$&mid rise=1 td=12.1m
+meas tran b_off when v(p2)=$&mid fall=1 td=12.1m
+meas tran a_on when v(p1)=$&mid rise=1 td=12.1m
+let steps = vector(4)
+let edges = vector(4)
+let edges[0] = a_off
+let edges[1] = b_on
+let edges[2] = b_off
+let edges[3] = a_on
+let k = 0
+while k < 4
+  let before = edges[$&k] - 0.5u
+  let after = edges[$&k] + 1u
+  meas tran beta_before find v(xdut.beta) at=$&before
+  meas tran beta_after find v(xdut.beta) at=$&after
+  let steps[$&k] = beta_after - beta_before
+  let k = k + 1
+end
+let a_from = 12.02e-3
+let a_to = a_off - 2u
+let b_from = b_on + 20u
+let b_to = b_off - 2u
+meas tran held_a avg v(xdut.beta) from=$&a_from to=$&a_to
+meas tran held_b avg v(xdut.beta) from=$&b_from to=$&b_to
+
 let settle_ms = start*1e3
 let iref_na = iref_mean*1e9
 let iref_ripple_pct = 100*(iref_max-iref_min)/iref_mean
@@ -138,5 +169,19 @@ let tap_b_step_mv = 1e3*(tap_b_after - tap_b_before - own_b)
 let tap_a_step_mv = 1e3*(tap_a_after - tap_a_before - own_a)
 echo "tap_b_step_mv = $&tap_b_step_mv"
 echo "tap_a_step_mv = $&tap_a_step_mv"
+let beta_step_a_off_mv = 1e3*steps[0]
+let beta_step_b_on_mv = 1e3*steps[1]
+let beta_step_b_off_mv = 1e3*steps[2]
+let beta_step_a_on_mv = 1e3*steps[3]
+let beta_a_pct = 100*(56*held_a/v(vdd)[0]-1)
+let beta_b_pct = 100*(56*held_b/v(vdd)[0]-1)
+let beta_copy_diff_uv = 1e6*(held_b - held_a)
+echo "beta_step_a_off_mv = $&beta_step_a_off_mv"
+echo "beta_step_b_on_mv = $&beta_step_b_on_mv"
+echo "beta_step_b_off_mv = $&beta_step_b_off_mv"
+echo "beta_step_a_on_mv = $&beta_step_a_on_mv"
+echo "beta_a_pct = $&beta_a_pct"
+echo "beta_b_pct = $&beta_b_pct"
+echo "beta_copy_diff_uv = $&beta_copy_diff_uv"
 .endc
 .end
