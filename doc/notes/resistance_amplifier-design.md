@@ -14,12 +14,13 @@ The block forces V_beta = VDD/56 across an 8 Mohm rppd resistor through an NMOS 
 | sense | top of the resistor, source of the pass device |
 | fb | inverting input of both amplifiers, joined to `sense` at the top level |
 | p1, p2 | non-overlapping phases that drive every switch |
-| p1b, p2b | not used, because every switch is an NMOS |
+| p1b, p2b | complementary phases, gates of the dummy switches |
 
 ## Structure
 
 - Beta fraction: two copies of 1 + 55 MIM units (5 um x 5 um, 2.1 pF a copy). Copy A drives the amplifier input `beta` in p1 and is reset in p2, copy B the other way round.
 - Copy switches: a reset T-switch (tap to ground) and an output T-switch (tap to `beta`), all NMOS W/L = 0.3/0.45 um. The middle node of each T sits on `sense` while the T is open, so the device next to the held node sees only the amplifier offset.
+- Dummy switches: NMOS with source and drain joined, on the complementary phases, beside the output switches (on `beta`), the nulling input switches (on `beta`, `fb` and the nulling input) and the T-switch devices on `sense`. They take back the channel charge that the switches leave on nodes that float in the non-overlap gap (see resistance_amplifier-beta-handover.md).
 - Top-plate driver: three starved inverters from `bias_null`. The first (2.5 nA into a 3.4 fF MIM and the gates) delays the rise by about 1 us after the reset switch opens, the last (about 150 nA) charges the top plate in about 0.5 us.
 - Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at 1.75 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um).
 - Resistor: 16 rppd segments of 0.5 um x 984 um (0.5 Mohm each at typical), 1.46 pF of distributed capacitance in total.
@@ -67,7 +68,7 @@ At typical the block draws 4.63 nA from its vdd pin (8.3 nW), of which about 0.6
 
 ## Open points
 
-- The taps sit above VDD/56 by about 0.6 % (copy A) and 1.1 % (copy B) at typical, so the current is 0.55 to 1.33 % high across the corners. The output T-switch draws about 2 fC of channel charge from the tap when it closes, which outweighs the charge dumped by the opening reset switch (-0.31 mV) and the tap parasitics (-0.25 %). Copy B also carries the nulling amplifier's input switch, which adds about 0.5 %. Dummy switches on p1b and p2b could cancel it and have not been tried.
+- The taps sit above VDD/56 by about 0.6 % (copy A) and 1.1 % (copy B) at typical, so the current is 0.55 to 1.33 % high across the corners. The output T-switch draws about 2 fC of channel charge from the tap when it closes, which outweighs the charge dumped by the opening reset switch (-0.31 mV) and the tap parasitics (-0.25 %). Copy B also carries the nulling amplifier's input switch, which adds about 0.5 %. The dummy switches of resistance_amplifier-beta-handover.md bring the two copies within 14 uV of each other on the extracted layout. The taps got no dummies, so both copies still sit above VDD/56 by this switch charge.
 - The ripple figure is set by spikes of a few microseconds at the phase edges, where switch charge lands on `sense`. Between edges the current is flat within 0.7 % at typical.
 - At slow_cold and at 70 C with 1.6 V the top plate finishes rising 2.0 us after the reset phase falls. With a non-overlap gap shorter than that, the tap is still rising for up to about 1 us of the active phase.
 - The hold bench and the transient benches take the operating point from ngspice's transient op. No mismatch seed has been run.

@@ -14,7 +14,7 @@ A Metal3 bus under the circuit carries every port, and the rppd bank lies below 
 
 | Part | Size (um) |
 |---|---|
-| Whole block | 992 x 160 (0.159 mm2) |
+| Whole block | 992 x 163 (0.162 mm2) |
 | One beta copy with driver and switches | 99 x 75 |
 | Amplifiers with their capacitors | 122 x 116 |
 | Resistor bank | 988 x 27 |
@@ -27,7 +27,7 @@ Each copy is a core of 9 x 7 places of 6.7 um, the least pitch that TopMetal1 sp
 - Three grounded dummies next to the ring fill the core to 63 places and keep the centroid of the 55 tap units exactly on the top unit.
 - The top plates of the tap units are joined by TopMetal1 straps along the rows and in two columns; their bottom plates are grounded Metal5, joined in columns and through the ring.
 - The top plate leaves westwards on Metal4 under grounded Metal5. The bottom plate of the top unit joins the tap on Metal4, under grounded plates, at a ring dummy whose plates are both tap (the exit), under which the T-switches sit.
-- The T-switches are two rows of 0.3/0.45 um devices on shared diffusion. The tap and beta leave upwards on Metal4 and the phases come from below, so no phase wire passes a held node.
+- The T-switches are two rows of 0.3/0.45 um devices on shared diffusion, with the half-size dummy (0.15/0.45 um, on drive_bar) at the end of the upper row on the beta strip. The tap and beta leave upwards on Metal4 and the phases come from below, so no phase wire passes a held node.
 
 Note that the top unit sees no MIM on its four sides while the tap units see their neighbours. This is the same in both copies.
 
@@ -46,8 +46,9 @@ Extracted capacitances (Magic, capacitance only) between the held nodes and thei
 |---|---|---|
 | top plate of a copy | its own tap (includes about 0.4 fF of the MIM's own fringe) | 0.63 |
 | top plate of a copy | the other copy's tap, beta | none extracted |
-| p1, p2 | each tap | 0.027 to 0.033 |
-| p1, p2 | beta | 0.044, 0.052 |
+| p1, p2 | each tap | 0.024 to 0.033 |
+| p1, p2 | beta | 0.018, 0.025 |
+| p1b, p2b | beta | 0.038, 0.053 |
 | tap | ground | 79.5 |
 
 The tap's capacitance to ground, with the top unit's extra 0.23 fF to its tap, lowers beta by about 2.1 % against the schematic. About 22 fF of it is the units' own MIM fringe, which the top unit shares; the rest comes from the straps over the bottom plates' rims and from tap plates that face grounded dummy plates.
@@ -68,6 +69,8 @@ DRC (kit deck, zero errors), LVS (match) and pex pass, and `signoff run signoff/
 | tap_a_step_mv (copy A's tap as copy B's top plate falls), extracted | -0.0040 | -0.0044 | -0.0076 |
 
 The schematic gives steps below 0.001 mV. The largest extracted step, 13 uV, is 0.05 % of beta. Each refamp run takes about 11 s of CPU extracted and 9 s on the schematic. The higher ripple comes from the 0.7 fF that each phase still has to sense.
+
+The dummy switches added in commit a2b1592 halve the ripple and change the edge figures, which are listed in resistance_amplifier-beta-handover.md. The other figures above moved by at most 0.12 points (iref_error_pct), 6 uV (offset_uv) and 4 uV (tap steps).
 
 The whole timer with the extracted block (`osc`, tt, layout of commit 27a9ed1, before the twins' channel order and the delay capacitor were moved) runs at 0.9830 kHz and 35.4 nW in 316 s of CPU, against 1.0006 kHz and 35.7 nW in 308 s on the schematic with wire loads (commit 10d00aa), one run at a time on this machine. The 1.8 % drop follows the lower forced voltage.
 
