@@ -66,7 +66,7 @@ class Cell:
         pins = {"left": (x + 0.15, y, y + height), "right": (x + l + 2 * poly - 0.15, y, y + height),
                 "gate": (gate_x, edge + out * 0.44)}
         if narrow:
-            # The kit's pads carry Metal1 0.02 um short of their edges; fill it, so leads meet them as on wider devices.
+            # The kit stops the pads' Metal1 0.02 um short of their edges. Filled in, leads meet them as on wider devices.
             for strip, _, _ in (pins["left"], pins["right"]):
                 self.box("m1", strip - 0.08, y, strip + 0.08, y + height)
         if gate == "none":
