@@ -33,7 +33,7 @@ xbias_open bias_open bias_open vdd vdd sg13_hv_pmos w=50u l=10u
 ibias_open bias_open 0 {4n*vdd/1.8}
 vbeta_open beta_open 0 {vdd/56}
 vp1_open p1_open 0 {vdd}
-xnull_open vdd 0 bias_open beta_open beta_open p1_open 0 null_open null_ref_open
+xnull_open vdd 0 bias_open beta_open beta_open p1_open 0 0 p1_open null_open null_ref_open
 + store_open gate_open store_ref_open resistance_amplifier_null
 lbreak_null store_open gate_open 1e12
 cinject_null gate_open inject_null 1

@@ -45,7 +45,7 @@ xres16 r15 vss vss rppd w=0.5u l=984u
 * NULLING AMPLIFIER
 * The store node and the gate it drives are separate ports, joined here, so that a
 * testbench can open the auto-zero loop between them.
-xnull vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store store_ref resistance_amplifier_null_core
+xnull vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store store_ref resistance_amplifier_null
 
 * HOLD SWITCHES
 * In p2 the input error of the main amplifier is sensed and the output goes onto the hold
@@ -66,7 +66,7 @@ xdummy_sense2 sense p2b sense vss sg13_hv_nmos w=0.3u l=0.45u
 
 
 * Nulling amplifier with its input and store switches
-.subckt resistance_amplifier_null_core vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store_gate store_ref
+.subckt resistance_amplifier_null vdd vss bias_null fb beta p1 p1b p2 p2b null_out null_ref store store_gate store_ref
 
 * AMPLIFIER
 * Single stage. Its diode node null_ref is also the reference of both nulling inputs.
@@ -97,13 +97,6 @@ xstore_ref_cap store_ref vss cap_cmim w=20u l=20u
 xdummy_fb fb p1b fb vss sg13_hv_nmos w=0.15u l=0.45u
 xdummy_in null_in p1b null_in vss sg13_hv_nmos w=0.15u l=0.45u
 xdummy_beta beta p2b beta vss sg13_hv_nmos w=0.15u l=0.45u
-.ends resistance_amplifier_null_core
-
-
-* Nulling amplifier in its earlier twelve-port form, with the dummies off, for loop.sp, which
-* opens its auto-zero loop on a second instance held in p1
-.subckt resistance_amplifier_null vdd vss bias_null fb beta p1 p2 null_out null_ref store store_gate store_ref
-xcore vdd vss bias_null fb beta p1 vss p2 vss null_out null_ref store store_gate store_ref resistance_amplifier_null_core
 .ends resistance_amplifier_null
 
 

@@ -71,4 +71,4 @@ The other checks on the extracted layout of 70ace5c:
 
 - The bench drives p1 and p1b with simultaneous 100 ns edges. In the timer p1b switches one inverter earlier than p1 and the line edges take about 0.3 us, so the dummies take their charge slightly before the switches let it go. The residual steps and the copy difference at other edge timings have not been measured.
 - beta still dips by about 1 mV for a few tens of nanoseconds at each edge, because a switch and its dummy do not change state at the same instant. The amplifier is far too slow to follow these dips.
-- `loop.sp` places the nulling amplifier on its own with the twelve ports it had before, so the block now uses `resistance_amplifier_null_core`, which takes p1b and p2b, and `resistance_amplifier_null` remains as that core with its dummies off. Once `loop.sp` passes p1b and p2b, the wrapper can go.
+- `resistance_amplifier_null` takes p1b and p2b for its dummies, and `loop.sp` holds its second, opened instance in p1 with p1b low and p2b high.
