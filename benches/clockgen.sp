@@ -15,10 +15,19 @@ ib bias 0 pwl(0 0 100u {4n*vdd/1.8})
 xbias_dio bias bias vdd vdd sg13_hv_pmos w=50u l=10u
 
 * COMPARATOR STAND-INS
-vreset_src reset_src 0 pulse(0 {vdd} {t0} 5u 5u 1u 1m)
-rreset reset_src reset 100k
-vset_src set_src 0 pulse(0 {vdd} {t0+0.5m} 5u 5u 1u 1m)
-rset set_src set 100k
+* Output stage of the comparator, as in latch.sp. n3 falls at each trip and rises 3 us later.
+vn3_reset n3_reset 0 pulse({vdd} 0 {t0} 20n 20n 3u 1m)
+xreset_stage vdd 0 bias n3_reset reset comparator_output
+vn3_set n3_set 0 pulse({vdd} 0 {t0+0.5m} 20n 20n 3u 1m)
+xset_stage vdd 0 bias n3_set set comparator_output
+
+.subckt comparator_output vdd vss bias n3 out
+xout_limit out_s bias vdd vdd sg13_hv_pmos w=10u l=1u
+xout_p1 out_m vss out_s vdd sg13_hv_pmos w=1u l=1u       ; enable switch, on
+xout_p2 out n3 out_m vdd sg13_hv_pmos w=1u l=1u
+xout_n1 out n3 vss vss sg13_hv_nmos w=0.5u l=1u
+xout_n2 out vss vss vss sg13_hv_nmos w=0.5u l=1u         ; enable switch, off
+.ends comparator_output
 
 * LATCH
 vlatch_meter vdd vdd_latch 0

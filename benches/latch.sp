@@ -21,16 +21,27 @@ ib bias 0 pwl(0 0 {tbias+1u} 0 {tbias+tramp} {bias_scale*4n*vdd/1.8})
 xbias_dio bias bias vdd vdd sg13_hv_pmos w=50u l=10u
 
 * COMPARATOR STAND-INS
-* 5 us edges and 1 us on top, so the latch must finish the flip on its own
-vreset_src reset_src 0 pwl(0 0
-+ {tbias+tramp+0.2m} 0 {tbias+tramp+0.2m+5u} {vdd} {tbias+tramp+0.2m+6u} {vdd} {tbias+tramp+0.2m+11u} 0
-+ {t0} 0 {t0+5u} {vdd} {t0+6u} {vdd} {t0+11u} 0
-+ {t0+0.2m} 0 {t0+0.2m+5u} {vdd} {t0+0.2m+6u} {vdd} {t0+0.2m+11u} 0)
-rreset reset_src reset 100k
-vset_src set_src 0 pwl(0 0
-+ {t0+0.4m} 0 {t0+0.4m+5u} {vdd} {t0+0.4m+6u} {vdd} {t0+0.4m+11u} 0
-+ {t0+0.6m} 0 {t0+0.6m+5u} {vdd} {t0+0.6m+6u} {vdd} {t0+0.6m+11u} 0)
-rset set_src set 100k
+* Each input is driven by a copy of the comparator's output stage, so it rises on the
+* comparator's limited current into the latch's own input load. n3 falls at each trip and
+* rises again 3 us later.
+.param tr={tbias+tramp+0.2m}
+vn3_reset n3_reset 0 pwl(0 {vstart} {tramp} {vdd}
++ {tr} {vdd} {tr+20n} 0 {tr+3u} 0 {tr+3.02u} {vdd}
++ {t0} {vdd} {t0+20n} 0 {t0+3u} 0 {t0+3.02u} {vdd}
++ {t0+0.2m} {vdd} {t0+0.2m+20n} 0 {t0+0.2m+3u} 0 {t0+0.2m+3.02u} {vdd})
+xreset_stage vdd 0 bias n3_reset reset comparator_output
+vn3_set n3_set 0 pwl(0 {vstart} {tramp} {vdd}
++ {t0+0.4m} {vdd} {t0+0.4m+20n} 0 {t0+0.4m+3u} 0 {t0+0.4m+3.02u} {vdd}
++ {t0+0.6m} {vdd} {t0+0.6m+20n} 0 {t0+0.6m+3u} 0 {t0+0.6m+3.02u} {vdd})
+xset_stage vdd 0 bias n3_set set comparator_output
+
+.subckt comparator_output vdd vss bias n3 out
+xout_limit out_s bias vdd vdd sg13_hv_pmos w=10u l=1u
+xout_p1 out_m vss out_s vdd sg13_hv_pmos w=1u l=1u       ; enable switch, on
+xout_p2 out n3 out_m vdd sg13_hv_pmos w=1u l=1u
+xout_n1 out n3 vss vss sg13_hv_nmos w=0.5u l=1u
+xout_n2 out vss vss vss sg13_hv_nmos w=0.5u l=1u         ; enable switch, off
+.ends comparator_output
 
 * DEVICE UNDER TEST
 vlatch_meter vdd vdd_latch 0
