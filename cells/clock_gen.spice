@@ -1,82 +1,54 @@
 .subckt clock_gen vdd vss bias phi phib p1 p1b p2 p2b clk_out
 
 * FOOTER BIAS
+* The ramp nodes swing the whole supply across the tails' gate overlap. The capacitor keeps
+* those kicks off nbias, which would otherwise shorten the gap that follows each edge.
 xnb_src nbias bias vdd vdd sg13_hv_pmos w=4u l=10u      ; I/12.5
-xnb_dio nbias nbias vss vss sg13_hv_nmos w=1u l=2u         ; footer bias of the gap timers
-
-* PHASE INPUT
-* s2 is high while phi is high or phib is low, so the p1 side wins at power-up without bias.
-xs1_hdr s1h bias vdd vdd sg13_hv_pmos w=4u l=2u        ; about 2 nA
-xs1_p s1 phi s1h vdd sg13_hv_pmos w=0.3u l=0.4u
-xs1_n s1 phi vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xs2_ps s2 s1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u         ; unstarved, pulls s2 up with no bias
-xs2_hdr s2h bias vdd vdd sg13_hv_pmos w=4u l=2u
-xs2_pb s2 phib s2h vdd sg13_hv_pmos w=0.3u l=0.4u
-xs2_nb s2 phib s2m vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_ns s2m s1 vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xs3_hdr s3h bias vdd vdd sg13_hv_pmos w=4u l=0.5u      ; about 20 nA
-xs3_p s3 s2 s3h vdd sg13_hv_pmos w=0.3u l=0.4u
-xs3_n s3 s2 vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xa_p a s3 vdd vdd sg13_hv_pmos w=0.3u l=2u              ; long, s3 is already a sharp edge
-xa_n a s3 vss vss sg13_hv_nmos w=0.3u l=2u
-xab_p ab a vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xab_n ab a vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnb_dio nbias nbias vss vss sg13_hv_nmos w=0.5u l=4u
+xnb_cap nbias vss cap_cmim w=10u l=10u                  ; 150 fF
 
 * P1 SIDE
-xg1_pa g1 a vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xg1_hdr g1h bias vdd vdd sg13_hv_pmos w=4u l=0.5u
-xg1_pe g1 e2 g1h vdd sg13_hv_pmos w=0.3u l=0.4u
-xg1_ne g1 e2 g1m vss sg13_hv_nmos w=0.3u l=0.45u        ; e2 on top, so a cannot share charge onto g1
-xg1_na g1m a vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xq1_p q1 g1 vdd vdd sg13_hv_pmos w=0.3u l=1u            ; restores the starved edge of g1
-xq1_n q1 g1 vss vss sg13_hv_nmos w=0.3u l=1u
-xq1n_p q1n q1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xq1n_n q1n q1 vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-* gap timer: d1 is held at vdd while p1 is high and discharged on nbias after
-xd1_p d1 q1n vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xd1_f d1 nbias d1m vss sg13_hv_nmos w=6u l=2u         ; about 2 nA
-xd1_n d1m q1n vss vss sg13_hv_nmos w=0.3u l=0.45u
-xd1_fb d1 e1 d1m vss sg13_hv_nmos w=0.3u l=0.45u        ; e1 pulls the ramp down, so the trip snaps
-xe1_p e1 d1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xe1_n e1 d1 e1m vss sg13_hv_nmos w=0.3u l=0.45u
-xe1_f e1m nbias vss vss sg13_hv_nmos w=3u l=2u          ; about 1 nA
+* g1 = NAND(phi, p2b) with a starved pull-down, so p1 falls with phi at once and rises a gap
+* after p2b. h1 trips a few hundred millivolts below vdd and snaps g1 down through the
+* keeper, so the line drivers see one fast edge. phib pulls h1 down at the end of p1, so
+* p1b rises together with the fall of p1. With no bias current the keeper holds g1 low,
+* so p1 is high during the power-on hold.
+xg1_pphi g1 phi vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xg1_pline g1 p2b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xg1_tail g1 nbias g1a vss sg13_hv_nmos w=1.7u l=2u      ; about 2 nA, above the switches so g1 shares no charge
+xg1_keep g1 h1 g1a vss sg13_hv_nmos w=0.3u l=0.45u
+xg1_nline g1a p2b g1b vss sg13_hv_nmos w=0.3u l=0.45u
+xg1_nphi g1b phi vss vss sg13_hv_nmos w=0.3u l=0.45u
+xh1_p h1 g1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xh1_tail h1 nbias h1m vss sg13_hv_nmos w=0.5u l=2u      ; about 0.6 nA
+xh1_n h1m g1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xh1_off h1 phib vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * P2 SIDE
-xg2_pa g2 ab vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xg2_hdr g2h bias vdd vdd sg13_hv_pmos w=4u l=0.5u
-xg2_pe g2 e1 g2h vdd sg13_hv_pmos w=0.3u l=0.4u
-xg2_ne g2 e1 g2m vss sg13_hv_nmos w=0.3u l=0.45u
-xg2_na g2m ab vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xq2_p q2 g2 vdd vdd sg13_hv_pmos w=0.3u l=1u
-xq2_n q2 g2 vss vss sg13_hv_nmos w=0.3u l=1u
-xq2n_p q2n q2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xq2n_n q2n q2 vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-xd2_p d2 q2n vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xd2_f d2 nbias d2m vss sg13_hv_nmos w=6u l=2u
-xd2_n d2m q2n vss vss sg13_hv_nmos w=0.3u l=0.45u
-xd2_fb d2 e2 d2m vss sg13_hv_nmos w=0.3u l=0.45u
-xe2_p e2 d2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xe2_n e2 d2 e2m vss sg13_hv_nmos w=0.3u l=0.45u
-xe2_f e2m nbias vss vss sg13_hv_nmos w=3u l=2u
+xg2_pphi g2 phib vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xg2_pline g2 p1b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xg2_tail g2 nbias g2a vss sg13_hv_nmos w=1.7u l=2u
+xg2_keep g2 h2 g2a vss sg13_hv_nmos w=0.3u l=0.45u
+xg2_nline g2a p1b g2b vss sg13_hv_nmos w=0.3u l=0.45u
+xg2_nphi g2b phib vss vss sg13_hv_nmos w=0.3u l=0.45u
+xh2_p h2 g2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xh2_tail h2 nbias h2m vss sg13_hv_nmos w=0.5u l=2u
+xh2_n h2m g2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xh2_off h2 phi vss vss sg13_hv_nmos w=0.3u l=0.45u
+xg2_load_n vss g2 vss vss sg13_hv_nmos w=0.3u l=2u      ; same load as the clock driver on g1, so the gaps match
+xg2_load_p vdd g2 vdd vdd sg13_hv_pmos w=0.3u l=1u
 
 * LINE DRIVERS
-xp1_p p1 q1n vdd vdd sg13_hv_pmos w=0.3u l=2u           ; line driver, edges under 0.3 us at tt
-xp1_n p1 q1n vss vss sg13_hv_nmos w=0.3u l=4u           ; line driver
-xp1b_p p1b q1 vdd vdd sg13_hv_pmos w=0.3u l=2u
-xp1b_n p1b q1 vss vss sg13_hv_nmos w=0.3u l=4u
-xp2_p p2 q2n vdd vdd sg13_hv_pmos w=0.3u l=2u
-xp2_n p2 q2n vss vss sg13_hv_nmos w=0.3u l=4u
-xp2b_p p2b q2 vdd vdd sg13_hv_pmos w=0.3u l=2u
-xp2b_n p2b q2 vss vss sg13_hv_nmos w=0.3u l=4u
-xclk_p clk_out q1n vdd vdd sg13_hv_pmos w=0.3u l=2u     ; 30 fF route and the MCU's input
-xclk_n clk_out q1n vss vss sg13_hv_nmos w=0.3u l=4u
+xp1_p p1 g1 vdd vdd sg13_hv_pmos w=0.3u l=1u            ; edges under 30 ns
+xp1_n p1 g1 vss vss sg13_hv_nmos w=0.3u l=2u
+xclk_p clk_out g1 vdd vdd sg13_hv_pmos w=0.3u l=1u      ; 30 fF route and the MCU's input
+xclk_n clk_out g1 vss vss sg13_hv_nmos w=0.3u l=2u
+xp1b_p p1b h1 vdd vdd sg13_hv_pmos w=0.3u l=1u
+xp1b_n p1b h1 vss vss sg13_hv_nmos w=0.3u l=2u
+xp2_p p2 g2 vdd vdd sg13_hv_pmos w=0.3u l=1u
+xp2_n p2 g2 vss vss sg13_hv_nmos w=0.3u l=2u
+xp2b_p p2b h2 vdd vdd sg13_hv_pmos w=0.3u l=1u
+xp2b_n p2b h2 vss vss sg13_hv_nmos w=0.3u l=2u
 
 cw_p1 p1 vss 30f                                        ; phase line wire
 cw_p1b p1b vss 30f

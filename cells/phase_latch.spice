@@ -15,34 +15,23 @@ xhold_n hold x vss vss sg13_hv_nmos w=0.3u l=10u
 xholdb_p holdb hold vdd vdd sg13_hv_pmos w=0.3u l=2u
 xholdb_n holdb hold vss vss sg13_hv_nmos w=0.3u l=2u
 
-* Q = NOR(RESET, QB)
-xq_hdr qh bias vdd vdd sg13_hv_pmos w=4u l=2u          ; about 2 nA
-xq_pr qm reset qh vdd sg13_hv_pmos w=0.3u l=0.4u
-xq_pqb q qb qm vdd sg13_hv_pmos w=0.3u l=0.4u
-xq_nqb q qb vss vss sg13_hv_nmos w=0.6u l=0.45u         ; holds q low before phi moves
-xq_nr q reset qr vss sg13_hv_nmos w=0.3u l=0.45u
-xq_nrun qr holdb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xq_hold q holdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-
-* QB = NOR(SET, Q)
-xqb_hdr qbh bias vdd vdd sg13_hv_pmos w=4u l=2u
-xqb_ps qbm set qbh vdd sg13_hv_pmos w=0.3u l=0.4u
-xqb_pq qb q qbm vdd sg13_hv_pmos w=0.3u l=0.4u
-xqb_nq qb q vss vss sg13_hv_nmos w=0.6u l=0.45u
-xqb_ns qb set qbs vss sg13_hv_nmos w=0.3u l=0.45u
-xqb_nrun qbs holdb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xqb_hold qb hold vss vss sg13_hv_nmos w=0.3u l=0.45u
-
-* PHASE OUTPUTS
-* The output pull-downs are long so that phi and phib move only after q and qb have latched.
-xphi_hdr phih bias vdd vdd sg13_hv_pmos w=4u l=2u
-xphi_p phi qb phih vdd sg13_hv_pmos w=0.3u l=0.4u
-xphi_n phi qb vss vss sg13_hv_nmos w=0.3u l=2u
+* PHI = NOR(RESET, PHIB)
+* Plain gates. A comparator's output jumps most of the way within 0.3 us, so the crowbar
+* on its rising edge lasts only nanoseconds.
+xphi_pr phim reset vdd vdd sg13_hv_pmos w=0.3u l=1u     ; long, so reset wins early on its rising edge
+xphi_pq phi phib phim vdd sg13_hv_pmos w=0.3u l=0.4u
+xphi_nq phi phib vss vss sg13_hv_nmos w=0.3u l=0.45u
+xphi_nr phi reset phir vss sg13_hv_nmos w=0.3u l=0.45u
+xphi_nrun phir holdb vss vss sg13_hv_nmos w=0.3u l=0.45u
 xphi_hold phi holdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 
-xphib_hdr phibh bias vdd vdd sg13_hv_pmos w=4u l=2u
-xphib_p phib phi phibh vdd sg13_hv_pmos w=0.3u l=0.4u
-xphib_n phib phi vss vss sg13_hv_nmos w=0.3u l=2u
+* PHIB = NOR(SET, PHI)
+xphib_ps phibm set vdd vdd sg13_hv_pmos w=0.3u l=1u
+xphib_pq phib phi phibm vdd sg13_hv_pmos w=0.3u l=0.4u
+xphib_nq phib phi vss vss sg13_hv_nmos w=0.3u l=0.45u
+xphib_ns phib set phibs vss sg13_hv_nmos w=0.3u l=0.45u
+xphib_nrun phibs holdb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xphib_hold phib hold vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 cw_phi phi vss 10f                                      ; wire to clock_gen and comparator
 cw_phib phib vss 10f                                    ; wire to clock_gen and comparator
