@@ -15,7 +15,7 @@ xnb_cap nbias vss cap_cmim w=10u l=10u                  ; 150 fF
 * so p1 is high during the power-on hold.
 xg1_pphi g1 phi vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xg1_pline g1 p2b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xg1_tail g1 nbias g1a vss sg13_hv_nmos w=1.7u l=2u      ; about 2 nA, above the switches so g1 shares no charge
+xg1_tail g1 nbias g1a vss sg13_hv_nmos w=1.8u l=2u      ; about 2 nA, above the switches so g1 shares no charge
 xg1_keep g1 h1 g1a vss sg13_hv_nmos w=0.3u l=0.45u
 xg1_nline g1a p2b g1b vss sg13_hv_nmos w=0.3u l=0.45u
 xg1_nphi g1b phi vss vss sg13_hv_nmos w=0.3u l=0.45u
@@ -27,7 +27,7 @@ xh1_off h1 phib vss vss sg13_hv_nmos w=0.3u l=0.45u
 * P2 SIDE
 xg2_pphi g2 phib vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xg2_pline g2 p1b vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xg2_tail g2 nbias g2a vss sg13_hv_nmos w=1.7u l=2u
+xg2_tail g2 nbias g2a vss sg13_hv_nmos w=0.9u l=2u      ; g2 carries one driver less than g1
 xg2_keep g2 h2 g2a vss sg13_hv_nmos w=0.3u l=0.45u
 xg2_nline g2a p1b g2b vss sg13_hv_nmos w=0.3u l=0.45u
 xg2_nphi g2b phib vss vss sg13_hv_nmos w=0.3u l=0.45u
@@ -35,8 +35,6 @@ xh2_p h2 g2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u
 xh2_tail h2 nbias h2m vss sg13_hv_nmos w=0.5u l=2u
 xh2_n h2m g2 vss vss sg13_hv_nmos w=0.3u l=0.45u
 xh2_off h2 phi vss vss sg13_hv_nmos w=0.3u l=0.45u
-xg2_load_n vss g2 vss vss sg13_hv_nmos w=0.3u l=2u      ; same load as the clock driver on g1, so the gaps match
-xg2_load_p vdd g2 vdd vdd sg13_hv_pmos w=0.3u l=1u
 
 * LINE DRIVERS
 xp1_p p1 g1 vdd vdd sg13_hv_pmos w=0.3u l=1u            ; edges under 30 ns
