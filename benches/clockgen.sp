@@ -47,7 +47,6 @@ xsw_p2b vdd p2b vdd vdd sg13_hv_pmos w=4u l=4u
 xmcu_n 0 clk_out 0 0 sg13_hv_nmos w=2u l=2u             ; digital input
 xmcu_p vdd clk_out vdd vdd sg13_hv_pmos w=2u l=2u
 
-.options method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17
 .tran 0.5u {tstop} 0 1u
 
 .control
