@@ -12,7 +12,7 @@ We counted the accepted time points of a scratch copy of `osc.sp` at tt (8.1 ms,
 | fall of p1 (clock generator, line drivers, reset of the timing capacitor, the copy that starts its reset) | about 900 |
 | rise of p2 (the other side, the V_R top-plate latch, the copy that starts driving) | about 780 |
 
-The count follows the number of separate switching events, not their speed. With line drivers ten times slower (20 and 40 um channels) the same run took 77,116 points. The analog core alone, as `mismatch.sp` drives it with bench phases, costs about 15 s a millisecond, so the latch and the clock generator, with the events they trigger, account for more than half of the whole timer's cost. A leaner latch and clock generator is the next step to cut it.
+The count follows the number of separate switching events, not their speed. With line drivers ten times slower (20 and 40 um channels) the same run took 77,116 points. The analog core alone, as `mismatch.sp` drives it with bench phases, costs about 15 s a millisecond, so the latch and the clock generator, with the events they trigger, account for more than half of the whole timer's cost. The latch and the clock generator were since redesigned, which brought an edge to about 2,000 points and `osc` at tt to about 185 s of CPU (`latch-and-clock-generator.md`).
 
 ## Settle windows
 
