@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the timer was read by three reviewers before the first landing (findings DR-1 to DR-7), and a second reading of the plan found three more cases (R2-1 to R2-3). Each finding is listed with the case that fails, its severity, what the circuit does about it and the run that covers it. Figures of these runs are in the results table of the README. Every run named here is on the schematic with estimated wire loads; nothing is drawn yet.
+The plan of the timer was read by three reviewers before the first landing (findings DR-1 to DR-7), and a second reading of the plan found three more cases (R2-1 to R2-3). Each finding is listed with the case that fails, its severity, what the circuit does about it and the run that covers it. Figures of these runs are in the results table of the README. The first cases were covered on the schematic with estimated wire loads. Since the resistance amplifier was drawn, every run named here simulates its extracted netlist and the schematic of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,79 @@ The plan of the timer was read by three reviewers before the first landing (find
      - serious
      - Fixed in the bench: the nulling amplifier is its own subcircuit with the store node and the gate it drives on separate ports, so the bench opens that loop too. ``loop.phase_margin_deg`` is the worst of p1, p2 and the auto-zero loop.
      - ``loop`` at every corner prints the three margins.
+
+Review of the first timer
+-------------------------
+
+The first whole timer was read as waveforms from runs of its first landing, and the plan of the second and third stages was read once more (cases DR-8 to DR-10). The cases below are those found there. S-9 was the first landing's own list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S-1
+     - A whole-timer run spends over 90 % of its time points within 40 us of the phase edges, and CI took about 500 CPU-minutes, far beyond a two-core machine.
+     - serious for CI time
+     - The latch is two plain NOR gates and the clock generator makes one starved ramp and one snap per phase, in place of about 24 starved transitions an edge (``doc/notes/latch-and-clock-generator.md``). One options line for every deck, settle windows from measured settling (``doc/notes/timer-run-cost.md``).
+     - CPU time of ``osc`` at tt and of the whole CI run, in the README.
+   * - S-2
+     - Mismatch seeds stopped with "timestep too small" at falling edges of the bench's p1.
+     - serious
+     - Bench phase edges of 1 us in ``mismatch.sp``.
+     - Row ``sigma``: all 30 seeds must give a figure, and a seed that stops fails the row.
+   * - S-3
+     - About 13 us of loop delay per half period, made by starved gates whose delay grows as 1/VDD, set the line sensitivity (1.84 %/V at slow_cold against 2 %/V).
+     - serious
+     - The latch and clock generator now pass an edge in about 20 ns instead of 7.5 us. The comparator's delay remains and is kept, because it cancels the drift of rppd (S-4).
+     - ``latch`` rows ``reset_ends_p1``, ``set_ends_p2`` and ``line`` at every corner.
+   * - S-4
+     - The temperature coefficient is a cancellation between rppd and the comparator's delay, which falls with temperature.
+     - minor (the row has a margin of 100 times)
+     - Kept on purpose and quantified term by term in ``doc/notes/timer-temperature.md``.
+     - ``tempco`` at every corner; ``refamp`` and ``comparator`` at 0, 27 and 70 C (outside CI, recorded in the note).
+   * - S-5
+     - The beta node floats in the non-overlap gap. It dropped by about 2 to 3.5 mV at each release, and the two copies held values 44 to 57 uV apart, so the half periods differed.
+     - minor
+     - Dummy switches on p1b and p2b beside each switch that leaves charge on beta, fb, null_in and sense (``doc/notes/resistance_amplifier-beta-handover.md``).
+     - ``refamp`` on the extracted layout prints the beta step at each edge and ``beta_copy_diff_uv`` at every corner.
+   * - S-6
+     - Every whole-timer bench discarded 10 ms before measuring.
+     - serious for CI time
+     - Settle windows from the measured settling to 0.01 % at the slowest corner (5.6 ms), and as few periods as each figure needs.
+     - ``osc``, ``tempco`` and ``line`` print ``settle_ms``.
+   * - S-7
+     - A runner of the project's own wrote the model header.
+     - minor
+     - Removed. Runs off the corner table go through ``signoff sim`` with ``--at`` and ``--seed``.
+     - None needed.
+   * - S-8
+     - ``comparator.overdrive_mv`` can turn negative by design, and a max row met only by a negative figure fails.
+     - minor
+     - The bench prints the magnitude as ``overdrive_mv`` and the signed value as ``overdrive_signed_mv``.
+     - Row ``comparator_overdrive`` at every corner.
+   * - S-9
+     - The V_R tap was held in its bench by two gate stand-ins, and the latch was driven with 5 us edges.
+     - serious
+     - ``hold_vr`` loads vr with both real comparators on ramped inputs. That showed the input device's channel charge drawing 0.08 % from 1 pF copies, so the copies are now 2 pF (``doc/notes/threshold-comparator-charge.md``). ``latch`` and ``clockgen`` drive their inputs through a copy of the comparator's output stage.
+     - Rows ``vr_hold`` and ``vr_hold_low_supply_hot``, ``reset_ends_p1``, ``set_ends_p2``; fault ``thin_oxide_select_switch``.
+   * - S-10, DR-10
+     - A start from 0.8 V settled 1.3 % fast. After every method of the operating point failed, ngspice kept gmin (1 pS) from every node to ground for the whole run, so the bias line and the held taps leaked.
+     - serious (a bench error, which also touched ``hold_vr``)
+     - ``startup`` and ``hold_vr`` take the transient operating point directly (``doc/notes/timer-low-supply-start.md``). A brown-out to 0.8 V for 2 ms settles at the frequency of ``osc``.
+     - Rows ``startup_from_low_supply`` and ``startup_from_low_supply_freq``, and goals on the settled frequency of every start-up case against ``osc`` at the same corner, within 0.2 %.
+   * - DR-8
+     - In p2 copy B's tap floats on beta while copy A's top plate falls from VDD; each femtofarad between them moves beta by 2.7 % of the current.
+     - serious, fatal for ``forced_voltage`` if drawn interleaved
+     - Each copy is its own common-centroid array in a ring of grounded dummies, the copies stand about 140 um apart with the amplifiers and two grounded walls between them, and the phases reach the switches from below (``doc/notes/resistance_amplifier-layout.md``).
+     - Extracted ``refamp`` prints ``tap_a_step_mv`` and ``tap_b_step_mv`` at every corner; row ``forced_voltage`` in ``signoff/resistance_amplifier.toml``.
+   * - DR-9
+     - The CPU budget: 150 CPU-minutes for this stage, 200 for the next, or CI overruns its 120 minutes on two cores.
+     - serious
+     - As S-1 and S-6.
+     - CPU time of each bench from the final CI run, in the README.
+

@@ -22,15 +22,15 @@ A switched-capacitor fraction gives V_beta = VDD/56, and the amplifier forces it
 | Block | File | Contents |
 |---|---|---|
 | current_mirror | `cells/current_mirror.spice` | self-cascode PMOS mirror, 1:1 charging output, the bias line of every block, start-up detector and injector |
-| resistance_amplifier | `cells/resistance_amplifier.spice` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input, nulling amplifier with auto-zero switches and 0.6 pF storage capacitors, NMOS pass device, 16 rppd segments |
-| threshold | `cells/threshold.spice` | two V_R copies (1 + 2 units of 0.34 pF) with their top-plate latch |
+| resistance_amplifier | `cells/resistance_amplifier.spice`, `layout/resistance_amplifier.py` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input, nulling amplifier with auto-zero switches and 0.6 pF storage capacitors, dummy switches on p1b and p2b, NMOS pass device, 16 rppd segments; drawn |
+| threshold | `cells/threshold.spice` | two V_R copies (1 + 2 units of 0.68 pF) with their top-plate latch |
 | timing_caps | `cells/timing_caps.spice` | C1 and C2, steering and reset switches |
 | comparator | `cells/comparator.spice` | two stages, PMOS input, clamped first stage, enable sequence; two instances |
-| phase_latch | `cells/phase_latch.spice` | SR latch with power-on hold |
-| clock_gen | `cells/clock_gen.spice` | non-overlapping p1 and p2 with complements, output buffer |
+| phase_latch | `cells/phase_latch.spice` | SR latch of two NOR gates with power-on hold |
+| clock_gen | `cells/clock_gen.spice` | non-overlapping p1 and p2 with complements (one starved ramp and snap a phase), output buffer |
 | wakeup_timer | `cells/wakeup_timer.spice` | the top level, wiring only |
 
-Junction areas of every MOS device come from the kit's sg13_hv subcircuits, which compute them from W when none is given. Long nets carry estimated wire capacitors in each schematic. Nothing is drawn yet.
+Junction areas of every MOS device come from the kit's sg13_hv subcircuits, which compute them from W when none is given. The resistance amplifier is drawn (`make gds` writes `build/gds/resistance_amplifier.gds` from the klayout.db script, see `doc/notes/resistance_amplifier-layout.md`), and every run simulates its extracted netlist with capacitance. The other blocks are schematics, whose long nets carry estimated wire capacitors.
 
 ## Results
 
@@ -83,9 +83,10 @@ How the whole-timer runs were made shorter is in `doc/notes/timer-run-cost.md`.
 
 ## Use
 
-The project needs ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
+The project needs ngspice, KLayout, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
 
-    make run     # the whole timer at typical: frequency and power (about 5 minutes)
+    make gds     # draws the resistance amplifier (build/gds), needed by every run
+    make run     # the whole timer at typical: frequency and power (about 4 minutes)
     make test    # the tests of the project's own measurement code
 
-`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests and then `signoff run` on each configuration in `signoff/`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests, draws the layout and then runs `signoff run` on each configuration in `signoff/` (`tick.toml` for the whole timer, `resistance_amplifier.toml` for the drawn block alone). `make -j8 crossings` runs the crossing corners of `crossings/tick.toml`, which CI does not run; their results are in `doc/notes/crossings.md`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
