@@ -33,7 +33,7 @@ Benches `latch.sp` and `clockgen.sp`, schematic, commit 0f43d6e.
 | slow_cold | 0.019 | 0.024 | 3.31 | 3.47 | 0.026 | 1.47 |
 | fast_hot | 0.019 | 0.022 | 1.44 | 1.58 | 0.019 | 2.61 |
 
-The latch and the clock generator together draw 1.15 nA at tt over a period. `signoff sim` reports row `reset_ends_p1` as not measured, because 0.018 us against a 20 us limit looks to it like a figure in the wrong unit, and row `restart_after_dip` (0.53 ms against 20 ms) in the same way. Both need `as_printed` on their benches in `signoff/tick.toml`. In the whole timer (scratch copy of `osc.sp` at tt) the comparator takes 5.35 us from the crossing to its output, the latch 3 ns more, and the old phase falls 11 ns after the comparator's output reaches half the supply. The first cut took 7.5 us for this last step. The charged capacitor overshoots vr by 6.3 mV instead of 15 mV. The gaps in the whole timer spread wider than in `clockgen.sp`, because the bench's bias does not follow the resistor corners. From p1 to p2 and from p2 to p1 they are 2.56 and 2.76 us at tt, 3.91 and 4.08 us at slow_cold, and 1.41 and 1.55 us at fast_hot (scratch copies of `osc.sp` on 0f43d6e). The longest is 18 % inside the 5 us limit.
+The latch and the clock generator together draw 1.15 nA at tt over a period. `signoff sim` reports row `reset_ends_p1` as not measured, because 0.018 us against a 20 us limit looks to it like a figure in the wrong unit, and rows `restart_after_dip` (0.53 ms) and `startup` at fast_hot (0.34 ms, both against 20 ms) in the same way. They need `as_printed` on the benches `latch`, `dip` and `startup` in `signoff/tick.toml`. In the whole timer (scratch copy of `osc.sp` at tt) the comparator takes 5.35 us from the crossing to its output, the latch 3 ns more, and the old phase falls 11 ns after the comparator's output reaches half the supply. The first cut took 7.5 us for this last step. The charged capacitor overshoots vr by 6.3 mV instead of 15 mV. The gaps in the whole timer spread wider than in `clockgen.sp`, because the bench's bias does not follow the resistor corners. From p1 to p2 and from p2 to p1 they are 2.56 and 2.76 us at tt, 3.91 and 4.08 us at slow_cold, and 1.41 and 1.55 us at fast_hot (scratch copies of `osc.sp` on 0f43d6e). The longest is 18 % inside the 5 us limit.
 
 Whole timer, `signoff sim` on commit 0f43d6e, schematic:
 
@@ -50,6 +50,7 @@ Whole timer, `signoff sim` on commit 0f43d6e, schematic:
 | tempco, fast_hot | 32.1 ppm/C | 5.7 ppm/C |
 | startup, tt | 1.52 ms | 1.53 ms |
 | startup, slow_cold | 3.19 ms | 3.23 ms |
+| startup, fast_hot | 0.34 ms | 1.15 ms |
 | dip, tt | 0.53 ms | 2.27 ms |
 | discharge, tt | 1.87 ms | 2.49 ms |
 
