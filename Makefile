@@ -5,7 +5,7 @@ BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr ho
 CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
 CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen
 
-.PHONY: run test signoff ci lock gds crossings $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
+.PHONY: run test signoff ci lock gds crossings tempco-mismatch $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 
 # Whole timer at typical: frequency and power
 run:
@@ -37,6 +37,11 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
 	    signoff sim crossings/tick.toml $* --corner $$corner > build/crossings/$*-$$corner.log 2>&1 \
 	        || { echo "$* at $$corner failed, see build/crossings/$*-$$corner.log"; status=1; }; \
 	done; exit $$status
+
+# Temperature coefficient of three mismatch samples at tt, outside CI
+tempco-mismatch:
+	mkdir -p build/crossings
+	signoff sim crossings/tick.toml tempco --corner tt -j 4 > build/crossings/tempco-mismatch.log 2>&1
 
 # Layout of the resistance amplifier, drawn afresh by its klayout.db script (build/gds)
 gds:

@@ -49,20 +49,29 @@ cw_p2b p2b 0 60f
 .control
 optran 0 0 0 100n 10u 0
 save v(p1) v(p2) v(reset) v(set) v(vdd)
-tran 1u 4.8m 0 5u
+* The step is held to 2 us as in the whole-timer decks. With 5 us, two of the thirty
+* seeds stopped with "timestep too small" between edges.
+tran 1u 4.8m 0 2u
 let level = mean(v(vdd))/2
 let start = 3.5e-3
+let half_1 = 0
+let half_2 = 0
+
+* Each trip is taken after its own phase has risen. A comparator that trips near the
+* start time would otherwise be paired with the phase after it.
 meas tran p2_rise when v(p2)=$&level rise=1 td=$&start
-meas tran set_rise when v(set)=$&level rise=1 td=$&start
+meas tran set_rise when v(set)=$&level rise=1 td=$&p2_rise
 meas tran p1_rise when v(p1)=$&level rise=1 td=$&start
-meas tran reset_rise when v(reset)=$&level rise=1 td=$&start
+meas tran reset_rise when v(reset)=$&level rise=1 td=$&p1_rise
 let half_1 = reset_rise-p1_rise
 let half_2 = set_rise-p2_rise
-let freq = 1e-3/(half_1+half_2)
 let settle_ms = start*1e3
 echo "settle_ms = $&settle_ms"
-echo "half_1_us = $&half_1"
-echo "half_2_us = $&half_2"
-echo "freq_khz = $&freq"
+if half_1 > 0 & half_2 > 0
+  let freq = 1e-3/(half_1+half_2)
+  echo "half_1_us = $&half_1"
+  echo "half_2_us = $&half_2"
+  echo "freq_khz = $&freq"
+end
 .endc
 .end
