@@ -43,3 +43,7 @@ In the first CI run 24 of the 30 mismatch seeds stopped, 21 of them at 4.1978 ms
 The bench now drives its phases with 1 us edges. The half period is measured from each bench phase's rising edge to the comparator's output, so the edge time does not enter it. All 30 seeds ran at tt (`signoff sim ... mismatch --samples 30`, schematic).
 
 The same bench with the supply ramp in its transient operating point stopped in 2 of the 30 seeds at tt, at comparator trips. `mismatch` keeps `optran 0 0 0 100n 10u 0`, with which all 30 ran. In that run 4 of the first 12 seeds at slow_cold stopped as well. The row holds at tt only, so CI does not run those, but the seeds show that a mismatch run away from tt is not yet safe.
+
+After the V_R copies grew to 2 pF and the resistance amplifier was drawn and given dummy switches, the CI run of commit de1456e stopped in seeds 2 and 6 at tt, at 1.634 and 2.883 ms. Both times lie between edges, where the step had grown to the bench's 5 us maximum. With a 2 us maximum step, as in the whole-timer decks, both seeds ran through (scratch copies of their CI decks, about 80 s of CPU each against about 70 s).
+
+The same CI run showed a measuring fault. Seed 1 printed -5.06 kHz, because its vc2 comparator tripped 64 ns after the bench's start time, and the bench paired that trip with the next rise of p2. Each trip is now taken after its own phase has risen, and a half period that is not positive prints no figure. Seed 2 then gave 1.0052 kHz.
