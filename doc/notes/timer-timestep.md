@@ -46,4 +46,4 @@ The same bench with the supply ramp in its transient operating point stopped in 
 
 After the V_R copies grew to 2 pF and the resistance amplifier was drawn and given dummy switches, the CI run of commit de1456e stopped in seeds 2 and 6 at tt, at 1.634 and 2.883 ms. Both times lie between edges, where the step had grown to the bench's 5 us maximum. With a 2 us maximum step, as in the whole-timer decks, both seeds ran through (scratch copies of their CI decks, about 80 s of CPU each against about 70 s).
 
-The same CI run showed a measuring fault. Seed 1 printed -5.06 kHz, because its vc2 comparator tripped 64 ns after the bench's start time, and the bench paired that trip with the next rise of p2. Each trip is now taken after its own phase has risen, and a half period that is not positive prints no figure. Seed 2 then gave 1.0052 kHz.
+The same CI run showed a measuring fault. Seed 1 printed -5.06 kHz, because its vc2 comparator tripped just after the bench's start time, and the bench paired that trip with the next rise of p2. Seed 2 did the same at 2 us steps, 64 ns after the start time. Each trip is now taken after its own phase has risen, and a half period that is not positive prints no figure. Seed 2 then gave 1.0052 kHz.
