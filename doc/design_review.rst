@@ -85,7 +85,7 @@ The first whole timer was read as waveforms from runs of its first landing, and 
    * - S-2
      - Mismatch seeds stopped with "timestep too small" at falling edges of the bench's p1.
      - serious
-     - Bench phase edges of 1 us in ``mismatch.sp``.
+     - Bench phase edges of 1 us and a 2 us maximum step in ``mismatch.sp``, and each comparator trip taken after its own phase has risen (``doc/notes/timer-timestep.md``).
      - Row ``sigma``: all 30 seeds must give a figure, and a seed that stops fails the row.
    * - S-3
      - About 13 us of loop delay per half period, made by starved gates whose delay grows as 1/VDD, set the line sensitivity (1.84 %/V at slow_cold against 2 %/V).
