@@ -450,6 +450,12 @@ def amplifiers(layout, name):
     def gate(net, pad, side):
         used.append((net, side, gate_via(cell, pad)))
 
+    def cross(upper, lower, first, second, upper_side, lower_side):
+        gate(first, upper["gates"][0], upper_side)
+        gate(second, upper["gates"][1], upper_side)
+        gate(second, lower["gates"][0], lower_side)
+        gate(first, lower["gates"][1], lower_side)
+
     # ROW A
     # Switches: fb | p1 | null_in | p2 | beta, store | p1 | null_out | p2 | hold and the twin for the reference side.
     up_a = 10.0
@@ -508,61 +514,39 @@ def amplifiers(layout, name):
 
     # ROW B2
     y2 = 27.0
-    tail = cell.mos("p", 9.375, 10, 0.0, y2)
-    up("null_tail", tail["right"], y2 + 13.5)
-    gate("bias_null", tail["gate"], "c2")
-    cell.box("m1", tail["left"][0] - 0.08, 25.0, tail["left"][0] + 0.08, y2)
-    upper, lower = quad(cell, 5, 10, 14.0, y2, 2.5)
-    for net, strip in (("null_out", upper["left"]), ("null_tail", upper["middle"]), ("null_ref", upper["right"])):
-        up(net, strip, y2 + 13.5)
-    for net, strip in (("null_ref", lower["left"]), ("null_out", lower["right"])):
-        down(net, strip, y2 - 1.0)
-    gate("fb", upper["gates"][0], "c2")
-    gate("null_in", upper["gates"][1], "c2")
-    gate("null_in", lower["gates"][0], "c1")
-    gate("fb", lower["gates"][1], "c1")
-    tail = cell.mos("p", 3.125, 10, 40.0, y2)
-    up("naux_tail", tail["right"], y2 + 13.5)
-    gate("bias_null", tail["gate"], "c2")
-    cell.box("m1", tail["left"][0] - 0.08, 25.0, tail["left"][0] + 0.08, y2)
-    upper, lower = quad(cell, 2.5, 10, 54.0, y2, 2.0)
-    for net, strip in (("null_out", upper["left"]), ("naux_tail", upper["middle"]), ("null_ref", upper["right"])):
-        up(net, strip, y2 + 13.5)
-    for net, strip in (("null_ref", lower["left"]), ("null_out", lower["right"])):
-        down(net, strip, y2 - 1.0)
-    gate("store", upper["gates"][0], "c2")
-    gate("store_ref", upper["gates"][1], "c2")
-    gate("store_ref", lower["gates"][0], "c1")
-    gate("store", lower["gates"][1], "c1")
+
+    def nulling_pair(tail_w, x, quad_w, gap, tail_net, first, second):
+        tail = cell.mos("p", tail_w, 10, x, y2)
+        up(tail_net, tail["right"], y2 + 13.5)
+        gate("bias_null", tail["gate"], "c2")
+        cell.box("m1", tail["left"][0] - 0.08, 25.0, tail["left"][0] + 0.08, y2)
+        upper, lower = quad(cell, quad_w, 10, x + 14.0, y2, gap)
+        for net, strip in (("null_out", upper["left"]), (tail_net, upper["middle"]), ("null_ref", upper["right"])):
+            up(net, strip, y2 + 13.5)
+        for net, strip in (("null_ref", lower["left"]), ("null_out", lower["right"])):
+            down(net, strip, y2 - 1.0)
+        cross(upper, lower, first, second, "c2", "c1")
+
+    nulling_pair(9.375, 0.0, 5, 2.5, "null_tail", "fb", "null_in")
+    nulling_pair(3.125, 40.0, 2.5, 2.0, "naux_tail", "store", "store_ref")
 
     # ROW B1
     y1 = 56.3
-    tail = cell.mos("p", 12.5, 10, 0.0, y1)
-    down("main_tail", tail["right"], y1 - 1.0)
-    gate("bias_main", tail["gate"], "c3")
-    cell.box("m1", tail["left"][0] - 0.08, y1 + 12.5, tail["left"][0] + 0.08, 77.0)
-    upper, lower = quad(cell, 5, 10, 14.0, y1, 2.5)
-    for net, strip in (("stage1_ref", upper["left"]), ("stage1_out", upper["right"])):
-        up(net, strip, y1 + 13.5)
-    for net, strip in (("stage1_out", lower["left"]), ("main_tail", lower["middle"]), ("stage1_ref", lower["right"])):
-        down(net, strip, y1 - 1.0)
-    gate("fb", upper["gates"][0], "c3")
-    gate("beta", upper["gates"][1], "c3")
-    gate("beta", lower["gates"][0], "c2")
-    gate("fb", lower["gates"][1], "c2")
-    tail = cell.mos("p", 3.125, 10, 40.0, y1)
-    down("aux_tail", tail["right"], y1 - 1.0)
-    gate("bias_main", tail["gate"], "c3")
-    cell.box("m1", tail["left"][0] - 0.08, y1 + 3.125, tail["left"][0] + 0.08, 77.0)
-    upper, lower = quad(cell, 2.5, 10, 54.0, y1, 2.0)
-    for net, strip in (("stage1_out", upper["left"]), ("stage1_ref", upper["right"])):
-        up(net, strip, y1 + 13.5)
-    for net, strip in (("stage1_ref", lower["left"]), ("aux_tail", lower["middle"]), ("stage1_out", lower["right"])):
-        down(net, strip, y1 - 1.0)
-    gate("hold", upper["gates"][0], "c3")
-    gate("hold_ref", upper["gates"][1], "c3")
-    gate("hold_ref", lower["gates"][0], "c2")
-    gate("hold", lower["gates"][1], "c2")
+
+    def main_pair(tail_w, x, quad_w, gap, tail_net, side_nets, first, second):
+        tail = cell.mos("p", tail_w, 10, x, y1)
+        down(tail_net, tail["right"], y1 - 1.0)
+        gate("bias_main", tail["gate"], "c3")
+        cell.box("m1", tail["left"][0] - 0.08, y1 + tail_w, tail["left"][0] + 0.08, 77.0)
+        upper, lower = quad(cell, quad_w, 10, x + 14.0, y1, gap)
+        for net, strip in zip(side_nets, (upper["left"], upper["right"])):
+            up(net, strip, y1 + 13.5)
+        for net, strip in zip((side_nets[1], tail_net, side_nets[0]), (lower["left"], lower["middle"], lower["right"])):
+            down(net, strip, y1 - 1.0)
+        cross(upper, lower, first, second, "c3", "c2")
+
+    main_pair(12.5, 0.0, 5, 2.5, "main_tail", ("stage1_ref", "stage1_out"), "fb", "beta")
+    main_pair(3.125, 40.0, 2.5, 2.0, "aux_tail", ("stage1_out", "stage1_ref"), "hold", "hold_ref")
     # The second-stage load is two devices of 10.935 and 10.94 um, since half of 21.875 um is off the grid.
     for x, w in ((80.0, 10.935), (91.68, 10.94)):
         load = cell.mos("p", w, 10, x, y1, mirror=x > 90)
