@@ -25,4 +25,14 @@ Until the latch and the clock generator were rebuilt, their starved gates added 
 
 ## Under mismatch
 
-`make tempco-mismatch` runs `tempco` on three mismatch samples at tt (row `tempco_mismatch` of `crossings/tick.toml`, outside CI).
+`make tempco-mismatch` runs `tempco` on three mismatch samples at tt (row `tempco_mismatch` of `crossings/tick.toml`, outside CI). Each sample keeps the sign and size of the nominal run: the frequency falls by a few tenths of a percent from 0 to 70 C.
+
+| Sample | 0 C | 27 C | 70 C | tempco |
+|---|---|---|---|---|
+| nominal | 0.99940 kHz | 0.99828 kHz | 0.99652 kHz | 41.2 ppm/C |
+| 1 | 0.99417 kHz | 0.99223 kHz | 0.98925 kHz | 70.9 ppm/C |
+| 2 | 1.00083 kHz | 0.99960 kHz | 0.99770 kHz | 44.7 ppm/C |
+| 3 | 0.98371 kHz | 0.98282 kHz | 0.98139 kHz | 33.8 ppm/C |
+
+Run: `make tempco-mismatch` on commit 5dbd312's circuit, extracted resistance amplifier, mismatch of every device. The largest, 70.9 ppm/C, is still 5.6 times inside the 400 ppm/C stretch goal. Three samples show the spread, not its tail; the 30 seeds of `mismatch` were not run over temperature.
+
