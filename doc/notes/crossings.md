@@ -11,7 +11,7 @@ The corner table holds supply, temperature and the passives' corners together wi
 
 ## Results
 
-Run once with `make -j6 -k crossings` on commit 3233b46's circuit, with the extracted resistance amplifier and the schematic of the other blocks. The refamp figures come from a second run of that bench at each crossing, because its printed summary is cut short. Hold rows give the figure at the corner's own supply and temperature, and in brackets at 70 C with 1.6 V.
+Run once with `make -j6 -k crossings` on the cells of commit a1c728d (unchanged since), with the extracted resistance amplifier and the schematic of the other blocks. The refamp figures come from a second run of that bench at each crossing, because its printed summary is cut short. Hold rows give the figure at the corner's own supply and temperature, and in brackets at 70 C with 1.6 V.
 
 | Figure (row, limit) | slow_cold_2v0 | fast_hot_1v6 | ss_bcs | ff_wcs |
 |---|---|---|---|---|

@@ -34,5 +34,5 @@ Until the latch and the clock generator were rebuilt, their starved gates added 
 | 2 | 1.00083 kHz | 0.99960 kHz | 0.99770 kHz | 44.7 ppm/C |
 | 3 | 0.98371 kHz | 0.98282 kHz | 0.98139 kHz | 33.8 ppm/C |
 
-Run: `make tempco-mismatch` on commit 5dbd312's circuit, extracted resistance amplifier, mismatch of every device. The largest, 70.9 ppm/C, is still 5.6 times inside the 400 ppm/C stretch goal. Three samples show the spread, not its tail; the 30 seeds of `mismatch` were not run over temperature.
+Run: `make tempco-mismatch` on the cells of commit a1c728d (unchanged since), extracted resistance amplifier, mismatch of every device. The largest, 70.9 ppm/C, is still 5.6 times inside the 400 ppm/C stretch goal. Three samples show the spread, not its tail; the 30 seeds of `mismatch` were not run over temperature.
 
