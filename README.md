@@ -34,52 +34,56 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-All figures come from the signoff run inside `.ci/run` on a clean clone of commit a79511f, with an empty HOME, on the schematic with estimated wire loads (no layout is drawn yet). It ended SIGNOFF OPEN: every failing row is in `signoff/pending`, and the planted fault was caught. Limits in the first block are the specification's; the second block holds the project's own rows.
+All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 5dbd312, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 1.0006 | (not judged) | (not judged) |
-| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 1.0006 | 0.8260 | 1.2366 |
-| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.7 | 24.2 | 54.6 |
-| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 5.7 | 11.6 | 5.7 |
-| line | line.ls_pct_per_v | 2 %/V | 1.69 | 1.84 | 1.33 |
-| sigma | mismatch.freq_khz | sigma/mean 1 % | 0.53 % (30 seeds) | | |
-| startup | startup.settle_ms | 20 ms | 1.53 | 3.23 | 1.15 |
-| loop_phase_margin | loop.phase_margin_deg | 45 deg | 60.6 | 61.3 | 59.9 |
-| startup_slow_ramp | startup.settle_ms | 30 ms | 10.83 | | |
-| startup_from_low_supply | startup.settle_ms | 20 ms | 1.49 | | |
-| restart_after_dip | dip.settle_ms | 20 ms | 2.27 | | |
-| restart_after_tap_discharge | discharge.settle_ms | 20 ms | 2.49 | | |
-| vr_hold | hold_vr.vr_droop_pct | 0.1 % | 0.0003 | 0.0002 | 0.0144 (0.0173 at 70 C, 1.6 V) |
-| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.016 | 0.010 | 0.066 (0.068 at 70 C, 1.6 V) |
-| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.0002 | 0.00004 | 0.0003 (0.0001 at 70 C, 1.6 V) |
-| refamp_offset | refamp.offset_uv | 64 uV | 27.2 | 24.5 | 41.3 |
+| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 0.9983 | (not judged) | (not judged) |
+| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 0.9983 | 0.8286 | 1.2250 |
+| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.6 | | |
+| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 41.2 | 35.7 | 44.9 |
+| line | line.ls_pct_per_v | 2 %/V | 0.97 | 0.99 | 0.84 |
+| sigma | mismatch.freq_khz | sigma/mean 1 % | 0.71 % (30 seeds, 0.9887 to 1.0180 kHz) | | |
+| startup | startup.settle_ms | 20 ms | 2.54 | 3.22 | 1.95 |
+| loop_phase_margin | loop.phase_margin_deg | 45 deg | 60.1 | 61.0 | 60.9 |
+| forced_voltage | refamp.iref_error_pct | ±3 % (`resistance_amplifier.toml`) | -0.95 | -1.07 | -0.89 |
+| startup_slow_ramp | startup.settle_ms | 30 ms | 10.55 | | |
+| startup_from_low_supply | startup.settle_ms | 20 ms | 2.52 | | |
+| restart_after_dip | dip.settle_ms | 20 ms | 2.32 | | |
+| restart_after_tap_discharge | discharge.settle_ms | 20 ms | 1.12 | | |
+| vr_hold | hold_vr.vr_droop_pct | 0.1 % | 0.048 | 0.043 | 0.046 (0.046 at 70 C, 1.6 V) |
+| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.013 | 0.009 | 0.062 (0.059 at 70 C, 1.6 V) |
+| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.0007 | 0.0004 | 0.0008 (0.0008 at 70 C, 1.6 V) |
+| refamp_offset | refamp.offset_uv | 64 uV | 6.7 | 0.9 | 19.1 |
 | null_settling | refamp.null_settle_periods | 5 | 3 | 4 | 3 |
-| comparator_overdrive | comparator.overdrive_mv | 10 mV | 4.33 | 4.62 | 2.20 |
-| reset_ends_p1 | latch.reset_to_phi_us | 20 us | 2.66 | 3.21 | 2.15 |
-| set_ends_p2 | latch.set_to_phi_us | 20 us | 9.20 | 9.01 | 9.64 |
-| gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 3.35 | 4.67 | 1.57 |
-| gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 3.38 | 4.69 | 1.60 |
+| comparator_overdrive | comparator.overdrive_mv | 10 mV | 4.34 | 4.63 | 2.21 |
+| reset_ends_p1 | latch.reset_to_phi_us | 20 us | 0.018 | 0.019 | 0.019 |
+| set_ends_p2 | latch.set_to_phi_us | 20 us | 0.022 | 0.024 | 0.022 |
+| gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 2.37 | 3.31 | 1.44 |
+| gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 2.57 | 3.47 | 1.57 |
 | mirror_ratio | mirror.ratio_spread_pct | 0.5 % | 0.14 | 0.15 | 0.18 |
 | startup_release | mirror.kick_at_high_current_pct | 10 % | 3e-8 | 3e-8 | 1e-6 |
 
-The loop margin is the worst of three: the main loop in p1 (78.5 deg at tt), the main loop in p2 with the nulling path active (60.6 deg) and the nulling amplifier's own auto-zero loop (84.6 deg). The pass device carries 3.97 nA at tt during the analysis, and the loop crosses over at 1.97 kHz. The 30 mismatch seeds gave 1.014 to 1.037 kHz; the mismatch bench has no latch or clock generator delay, so its mean (1.025 kHz) lies above the timer's. The start-up rows settle to the frequency of `osc` within 0.04 %, except the start from 0.8 V, which settles at 1.0134 kHz, 1.3 % fast; the cause is not found yet. In `discharge` the taps read 0.0, 1.1 and -3.6 mV (beta copy A, beta copy B, V_R) when the switches let go, and the resistor node has fallen to 15 mV 100 us later.
+Every start-up case settles to the frequency of `osc` at the same corner. The goals on that distance (0.2 %) read 0.0002 % at tt for the 100 us ramp, the 10 ms ramp, the start from 0.8 V and the dip, 0.0008 % for the tap discharge, 0.021 % at slow_cold and 0.0008 % at fast_hot. The 30 mismatch seeds all ran. The loop margin is the worst of three: the main loop in p1 (77.0 deg at tt), in p2 with the nulling path (60.1 deg) and the nulling amplifier's own auto-zero loop (84.6 deg). At fast_hot every stepping method of the loop bench's operating point failed before the transient fallback, so that run carries the simulator's 1 pS from every node to ground (`doc/notes/timer-low-supply-start.md`), the size of the bench's own 1 Tohm holds; it was not run again without it.
+
+Outside CI: the crossing corners are in `doc/notes/crossings.md` (one miss, the start-up release at ss with 2.0 V and 0 C), the terms of the temperature behaviour and three mismatch samples over temperature (33.8 to 70.9 ppm/C) in `doc/notes/timer-temperature.md`, and the layout in `doc/notes/resistance_amplifier-layout.md` and `doc/resistance_amplifier_layout.png`.
 
 ### Run time
 
-The whole of `.ci/run` took 26 min of wall time on 8 cores and 10,922 s (182 min) of CPU, user and system, so it needs about 91 min on a 2-core machine. CPU-bound wall time of each run in that CI run, eight runs at once and one thread a run:
+The whole of `.ci/run` took 10,844 s (181 min) of CPU, user and system, and 29 min of wall time on 8 cores, so it needs about 90 min on a 2-core machine. The budget of 150 CPU-minutes is not met. For its first 13 minutes four more simulations of our own ran beside it, so the wall times below are longer than the CPU time of each run. `osc` at tt alone took 208 s of user CPU (`/usr/bin/time signoff sim signoff/tick.toml osc --corner tt`, same circuit).
 
-| Bench | Each run | Runs |
-|---|---|---|
-| osc | 257 to 365 s | 3 |
-| tempco (3 temperatures a run) | 640 to 970 s | 3 |
-| line (3 supplies a run) | 697 to 872 s | 3 |
-| startup | 321 to 567 s | 5 (three corners, 10 ms ramp, start from 0.8 V) |
-| dip, discharge | 595 s, 589 s | 1 each |
-| mismatch | 56 to 63 s | 30 |
-| block benches together | 180 s | 26 |
+| Bench | Wall time of each run | Runs | Sum |
+|---|---|---|---|
+| osc | 401 to 555 s | 3 | 1,423 s |
+| tempco (3 temperatures a run) | 796 to 1,048 s | 3 | 2,722 s |
+| line (3 supplies a run) | 780 to 873 s | 3 | 2,513 s |
+| startup | 254 to 433 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,576 s |
+| dip, discharge | 523 s, 482 s | 1 each | 1,005 s |
+| mismatch | 75 to 136 s | 30 | 2,503 s |
+| block benches | 1 to 45 s | 26 | 402 s |
+| resistance_amplifier.toml (DRC, LVS, pex, refamp, fault) | | | about 2 min |
 
-How the whole-timer runs were made shorter is in `doc/notes/timer-run-cost.md`.
+How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
 
 ## Use
 
