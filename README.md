@@ -34,7 +34,7 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 5dbd312, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
+All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 4d393cf, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -70,18 +70,20 @@ Outside CI: the crossing corners are in `doc/notes/crossings.md` (one miss, the 
 
 ### Run time
 
-The whole of `.ci/run` took 10,844 s (181 min) of CPU, user and system, and 29 min of wall time on 8 cores, so it needs about 90 min on a 2-core machine. The budget of 150 CPU-minutes is not met. For its first 13 minutes four more simulations of our own ran beside it, so the wall times below are longer than the CPU time of each run. `osc` at tt alone took 208 s of user CPU (`/usr/bin/time signoff sim signoff/tick.toml osc --corner tt`, same circuit).
+The whole of `.ci/run` took 9,095 s (152 min) of CPU, user and system, and 22 min of wall time on 8 cores with nothing else running, so it needs about 76 min on a 2-core machine. That is 2 CPU-minutes over the budget of 150. `osc` at tt took 208 s of user CPU alone (`/usr/bin/time signoff sim signoff/tick.toml osc --corner tt`, same circuit). Wall time of each run in the CI run, eight CPU-bound runs at once, one thread a run:
 
-| Bench | Wall time of each run | Runs | Sum |
+| Bench | Each run | Runs | Sum |
 |---|---|---|---|
-| osc | 401 to 555 s | 3 | 1,423 s |
-| tempco (3 temperatures a run) | 796 to 1,048 s | 3 | 2,722 s |
-| line (3 supplies a run) | 780 to 873 s | 3 | 2,513 s |
-| startup | 254 to 433 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,576 s |
-| dip, discharge | 523 s, 482 s | 1 each | 1,005 s |
-| mismatch | 75 to 136 s | 30 | 2,503 s |
-| block benches | 1 to 45 s | 26 | 402 s |
+| osc | 197 to 267 s (tt 224 s) | 3 | 689 s |
+| tempco (3 temperatures a run) | 492 to 709 s | 3 | 1,768 s |
+| line (3 supplies a run) | 523 to 616 s | 3 | 1,719 s |
+| startup | 214 to 377 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,349 s |
+| dip, discharge | 464 s, 437 s | 1 each | 901 s |
+| mismatch | 67 to 82 s | 30 | 2,099 s |
+| block benches | 1 to 42 s | 26 | 357 s |
 | resistance_amplifier.toml (DRC, LVS, pex, refamp, fault) | | | about 2 min |
+
+An earlier CI run of the same circuit (commit 5dbd312) took 181 CPU-minutes while four more simulations of our own ran beside it for its first 13 minutes. The CPU time of a run grows when the machine is oversubscribed, so the figure above is the one to plan by.
 
 How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
 

@@ -41,4 +41,4 @@ Together with chgtol 1e-16 in place of 1e-17 (see `timer-timestep.md`) and the f
 
 ## Where it stands
 
-The new latch and clock generator cut `osc` at tt from about 306 to 208 s of user CPU. In the same stage the resistance amplifier became an extracted netlist, the V_R copies doubled, the mismatch bench took a 2 us maximum step so that every seed runs, and every start-up case gained a settled-frequency goal. The CI run of commit 5dbd312 took 181 CPU-minutes, against the 150 budgeted. The three-corner runs of `tempco` and `line`, each three whole-timer transients, and the 30 mismatch seeds take about two thirds of it. Within an edge, most of the points now come from the comparators' enable sequence, the V_R top-plate latch, the drivers of the fraction copies and the reset of the timing capacitor, which are the next blocks to look at.
+The new latch and clock generator cut `osc` at tt from about 306 to 208 s of user CPU. In the same stage the resistance amplifier became an extracted netlist, the V_R copies doubled, the mismatch bench took a 2 us maximum step so that every seed runs, and every start-up case gained a settled-frequency goal. The CI run of commit 4d393cf took 152 CPU-minutes on an otherwise idle machine, against the 150 budgeted. The three-corner runs of `tempco` and `line`, each three whole-timer transients, and the 30 mismatch seeds take about two thirds of it. Within an edge, most of the points now come from the comparators' enable sequence, the V_R top-plate latch, the drivers of the fraction copies and the reset of the timing capacitor, which are the next blocks to look at.
