@@ -34,7 +34,7 @@ Junction areas of every MOS device come from the kit's sg13_hv subcircuits, whic
 
 ## Results
 
-All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 4d393cf, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
+All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 4d393cf, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). Its forced_voltage figures come from a later `signoff run signoff/resistance_amplifier.toml` on the commit that gave that configuration the options line of `tick.toml`; the CI run had read -0.95, -1.07 and -0.89 %. `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ All figures come from the signoff runs inside `.ci/run` on a clean clone of comm
 | sigma | mismatch.freq_khz | sigma/mean 1 % | 0.71 % (30 seeds, 0.9887 to 1.0180 kHz) | | |
 | startup | startup.settle_ms | 20 ms | 2.54 | 3.22 | 1.95 |
 | loop_phase_margin | loop.phase_margin_deg | 45 deg | 60.1 | 61.0 | 60.9 |
-| forced_voltage | refamp.iref_error_pct | ±3 % (`resistance_amplifier.toml`) | -0.95 | -1.07 | -0.89 |
+| forced_voltage | refamp.iref_error_pct | ±3 % (`resistance_amplifier.toml`) | -0.96 | -1.07 | -0.93 |
 | startup_slow_ramp | startup.settle_ms | 30 ms | 10.55 | | |
 | startup_from_low_supply | startup.settle_ms | 20 ms | 2.52 | | |
 | restart_after_dip | dip.settle_ms | 20 ms | 2.32 | | |
