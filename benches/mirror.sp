@@ -15,7 +15,10 @@ vout out 0 0.3
 * DEAD LOOP
 * Nothing draws from the diode and the resistor node is at 0 V, as with the beta taps
 * discharged. The start-up path alone sets the charging current.
-xdead vdd 0 gate2 out2 0 current_mirror
+* It has its own supply, ramped from 0 V as at power-up. The operating point of a dead
+* copy on the full supply is bistable and ngspice's solver failed on it at slow_cold.
+vdd2 vdd2 0 pwl(0 0 10u {vdd})
+xdead vdd2 0 gate2 out2 0 current_mirror
 vout2 out2 0 0.3
 
 * RELEASE AT HIGH CURRENT
@@ -30,8 +33,6 @@ vout3 out3 0 0.3
 op
 let gate_v = v(vdd)-v(gate)
 echo "gate_vgs_v = $&gate_v"
-let dead = i(vout2)*1e9
-echo "dead_charge_na = $&dead"
 let kick = v(xmirror.kick)
 echo "kick_alive_v = $&kick"
 dc vout 0 0.8 0.05
@@ -40,7 +41,10 @@ meas dc ratio_lo find ratio at=0.05
 meas dc ratio_hi find ratio at=0.7
 let spread = 100*abs(ratio_hi-ratio_lo)/ratio_lo
 echo "ratio_spread_pct = $&spread"
-
+tran 1u 300u
+meas tran dead_a avg i(vout2) from=250u to=300u
+let dead = dead_a*1e9
+echo "dead_charge_na = $&dead"
 dc isink3 2n 300n 2n
 let kick_high = 100*vecmax(v(xhigh.kick))/v(vdd)[0]
 echo "kick_at_high_current_pct = $&kick_high"

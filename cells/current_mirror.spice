@@ -18,8 +18,8 @@ xout_c out_b iref ichg vdd sg13_hv_pmos w=30u l=1u          ; small drain, less 
 * gate down. The alive node is pulled up by a copy of the mirror current and pulled down
 * when the resistor sits below about 14 mV, or by leakage when there is no current at all.
 xtail vdd iref tail vdd sg13_hv_pmos w=6.25u l=10u          ; I/8 for the detector pair
-xpair_sense dead sense tail vdd sg13_hv_pmos w=15u l=10u    ; 1.5 times wider: trips at nUt ln 1.5, about 14 mV
-xpair_ground ref vss tail vdd sg13_hv_pmos w=10u l=10u
+xpair_sense dead sense tail vdd sg13_hv_pmos w=30u l=10u    ; 1.5 times wider: trips at nUt ln 1.5, about 14 mV
+xpair_ground ref vss tail vdd sg13_hv_pmos w=20u l=10u      ; weak inversion up to the injector's current
 xload_ref ref ref vss vss sg13_hv_nmos w=2u l=10u
 xload_dead dead ref vss vss sg13_hv_nmos w=2u l=10u
 xcopy vdd iref alive vdd sg13_hv_pmos w=2.5u l=10u          ; I/20 holds alive high in operation

@@ -18,7 +18,8 @@ Run once with `make -j6 -k crossings` on the cells of commit a1c728d (unchanged 
 | osc.freq_khz (freq_corners, 0.75 to 1.35) | 0.8319 | 1.2213 | 1.2172 | 0.8327 |
 | osc.power_nw (not judged off tt) | 39.5 | 32.1 | 30.8 | 40.9 |
 | mirror.ratio_spread_pct (mirror_ratio, 0.5) | 0.141 | 0.157 | 0.152 | 0.176 |
-| mirror.kick_at_high_current_pct (startup_release, 10) | **100 (missed)** | 1e-6 | 3e-8 | 1e-6 |
+| mirror.kick_at_high_current_pct (startup_release, 10), see below | 2e-8 (was 100, missed) | 1e-6 | 3e-8 | 1e-6 |
+| mirror.dead_charge_na (startup_charge, at least 20), see below | 124 | 72 | 57 | 138 |
 | refamp.iref_error_pct (forced_voltage, ±3) | -0.85 | -1.15 | -1.22 | -0.83 |
 | refamp.offset_uv (refamp_offset, 64) | 3.9 | 12.4 | 2.9 | 12.6 |
 | refamp.null_settle_periods (null_settling, 5) | 3 | 4 | 3 | 3 |
@@ -35,7 +36,7 @@ Run once with `make -j6 -k crossings` on the cells of commit a1c728d (unchanged 
 
 ## Failures and thin margins
 
-- The start-up release misses at slow_cold_2v0. The mirror bench sweeps the diode current from 2 to 300 nA with the resistor node held at 28.6 mV, the lowest V_beta of the corners. At 2 nA, the first point, the detector reads the loop as dead and the injector is fully on (kick at 2.0 V). From 4 nA up it is off (below 1e-8 V). The operating current there is about 4.4 nA, and `osc` starts and runs at 0.832 kHz, so the timer is not stopped by it, but the detector's margin at ss, 2.0 V and 0 C is thin. It is listed in `signoff/pending` and has not been mended.
+- The start-up release missed at slow_cold_2v0 in the first run. At 2 nA, the first point of the mirror bench's sweep, the detector read the loop as dead and the injector was fully on. The injector's own current had taken the detector pair out of weak inversion. The pair is now twice as wide (`current_mirror-startup.md`), and the mirror rows above come from a rerun of the mirror bench at every crossing after that change. `osc` was not rerun at the crossings.
 - The comparator's overdrive at ss_bcs is 8.84 mV, 12 % inside its 10 mV limit. The fast ramp of bcs passives on slow transistors is its worst case.
 - The frequency at the wcs crossings (0.832 and 0.833 kHz) sits 11 % above the 0.75 kHz floor of freq_corners, and at the bcs crossings (1.22 kHz) 10 % below its 1.35 kHz ceiling. That spread is the kit's rppd and MIM corners, and the typical frequency (0.998 kHz) sits near the middle of the window, so there is nothing to move without a trim.
 - Every other figure keeps at least 40 % of its limit.
