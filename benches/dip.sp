@@ -1,12 +1,12 @@
 * whole timer: restart after a supply dip that stops the reference current
 .include ../cells/wakeup_timer.spice
 .param vdd=1.8
-.param run=6m
+.param run=3m
 .param low=3m
-.param stop=22m
+.param stop=19m
 
 * SUPPLY
-* Up in 100 us, running for 6 ms, down to 0.4 V in 10 us, held there for 3 ms and back
+* Up in 100 us, running for 3 ms, down to 0.4 V in 10 us, held there for 3 ms and back
 * in 100 us. The power-on hold never resets at 0.4 V.
 vdd vdd 0 pwl(0 0 100u {vdd} {run} {vdd} {run+10u} 0.4 {run+low} 0.4 {run+low+100u} {vdd})
 xtimer vdd 0 clk_out wakeup_timer
@@ -23,7 +23,7 @@ cw_rx rx 0 5f            ; MCU's input gate
 .control
 save v(clk_out) v(xtimer.sense)
 run
-meas tran sense_low find v(xtimer.sense) at=8.9m
+meas tran sense_low find v(xtimer.sense) at=5.9m
 let sense_mv = sense_low*1e3
 echo "sense_in_dip_mv = $&sense_mv"
 set wr_singlescale

@@ -6,7 +6,7 @@
 .include ../cells/timing_caps.spice
 .include ../cells/comparator.spice
 .param vdd=1.8
-.param half=600u
+.param half=540u
 .param gap=2u
 .param edge=1u
 
@@ -51,9 +51,9 @@ optran 0 0 0 100n 10u 0
 save v(p1) v(p2) v(reset) v(set) v(vdd)
 * The step is held to 2 us as in the whole-timer decks. With 5 us, two of the thirty
 * seeds stopped with "timestep too small" between edges.
-tran 1u 4.8m 0 2u
+tran 1u 4.35m 0 2u
 let level = mean(v(vdd))/2
-let start = 3.5e-3
+let start = 3.15e-3
 let half_1 = 0
 let half_2 = 0
 

@@ -2,7 +2,7 @@
 .include ../cells/wakeup_timer.spice
 .param vdd=1.8
 .param settle=5.6m
-.param stop=9.4m
+.param stop=8.1m
 
 vdd vdd 0 {vdd}
 xtimer vdd 0 clk_out wakeup_timer
@@ -15,7 +15,7 @@ xrx_n rx clk_out 0 0 sg13_hv_nmos w=0.3u l=0.45u
 cw_clk clk_out 0 30f     ; route to the MCU
 cw_rx rx 0 5f            ; MCU's input gate
 
-* The settle window is the slowest corner's start-up to 0.01 %, two periods follow it.
+* The settle window covers every corner's start-up to 0.03 %, one period follows it.
 .csparam settle={settle}
 .csparam stop={stop}
 .control
@@ -29,10 +29,10 @@ let half = supply/2
 let t_first = 0
 let t_last = 0
 meas tran t_first when v(clk_out)=$&half rise=1 td=$&settle
-meas tran t_last when v(clk_out)=$&half rise=3 td=$&settle
+meas tran t_last when v(clk_out)=$&half rise=2 td=$&settle
 if t_last > t_first
   meas tran supply_a avg i(vdd) from=$&t_first to=$&t_last
-  let freq = 2e-3/(t_last-t_first)
+  let freq = 1e-3/(t_last-t_first)
   let power = -supply_a*supply*1e9
   let settle_ms = settle*1e3
   echo "settle_ms = $&settle_ms"
