@@ -20,7 +20,7 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-2
      - From the operating point the taps and the hold capacitor sit near 0 V, so a short window measures start-up and ``.ac`` linearises a dead amplifier.
      - fatal for the loop row, serious for the others
-     - ``osc``, ``tempco`` and ``line`` discard 5.6 ms, the slowest corner's settling to 0.01 % (``doc/notes/timer-run-cost.md``), print ``settle_ms`` and measure the next two periods (``osc``) or the next one. ``mismatch`` measures in the fourth bench period, after the nulling loop has settled. ``loop`` holds every floating node with 1 Tohm from a source at its settled voltage.
+     - ``osc``, ``tempco`` and ``line`` discard 5.6 ms, which covers every corner's settling to 0.03 % (``doc/notes/timer-run-cost.md``), print ``settle_ms`` and measure the next period. ``mismatch`` measures in the fourth bench period, after the nulling loop has settled. ``loop`` holds every floating node with 1 Tohm from a source at its settled voltage.
      - ``osc``, ``tempco``, ``line`` print ``settle_ms``. ``loop`` prints ``pass_current_na`` beside ``phase_margin_deg``. ``startup`` at every corner shows the window is longer than the start-up. Row ``null_settling`` (5 periods) holds the nulling loop's own settling.
    * - DR-3
      - With no current there is no edge, and without an edge no copy is refreshed, so the timer can stay dead.
@@ -45,13 +45,13 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-7
      - Whole-timer runs with settle windows make CI far longer than the plan said.
      - serious for CI time
-     - Settle windows taken from measured settling, shorter runs, a faster nulling loop and a looser charge tolerance that leaves the edges unchanged (``doc/notes/timer-run-cost.md``); the project's start-up rows run at tt only; 30 mismatch samples of 4.8 ms each on the analog core without the latch.
+     - Settle windows taken from measured settling, shorter runs, a faster nulling loop and a looser charge tolerance that leaves the edges unchanged (``doc/notes/timer-run-cost.md``); the project's start-up rows run at tt only; 30 mismatch samples of 4.35 ms each on the analog core without the latch.
      - CPU time of each bench from the CI run, in the README.
    * - R2-1
      - After a supply dip the start-up path is already off, so the timer stays dead.
      - fatal when reached
      - Already handled: the start-up path is never switched off by a comparator decision. It follows the resistor voltage.
-     - ``dip`` bench and row ``restart_after_dip``: 8 ms running, 3 ms at 0.4 V, back to VDD in 100 us, steady within 20 ms.
+     - ``dip`` bench and row ``restart_after_dip``: 3 ms running, 3 ms at 0.4 V, back to VDD in 100 us, steady within 20 ms.
    * - R2-2
      - A sigma bench of the reference branch alone misses the charging mirror and V_R.
      - serious
@@ -137,4 +137,8 @@ The first whole timer was read as waveforms from runs of its first landing, and 
      - serious
      - As S-1 and S-6.
      - CPU time of each bench from the final CI run, in the README.
-
+   * - S-11
+     - A supply step of 0.2 V in 50 us while the timer runs (2.0 to 1.8 V, then 1.8 to 1.6 V). At tt and slow_cold the next two periods are up to 10 % short. At fast_hot the step down to 1.6 V gave spurious edges, one period of 91 us and two more of 0.32 and 0.71 ms, before the timer settled. The likely cause, not yet shown by a probe of the nodes, is the held V_R tap following VDD down through its top plate while the ramp of the timing capacitor does not, so the threshold falls below the ramp.
+     - minor (the specification sets no supply-step row, and the timer recovers within a few periods)
+     - None yet. A supply that moves by 10 % within a period is outside the operating conditions of the datasheet, which say so.
+     - Scratch copies of ``osc.sp`` with the two steps at 5.4 and 8.0 ms, at the three corners, outside CI. No row covers it.

@@ -16,26 +16,31 @@ The count follows the number of separate switching events, not their speed. With
 
 ## Settle windows
 
-From start-up at the operating point, 12 ms runs of `osc` gave these settling times (schematic, nulling capacitors of 0.6 pF):
+From start-up at the operating point, 12 ms runs of the whole timer gave these settling times, each the first period from which every later one stays within the given distance of the run's last (schematic blocks with the extracted resistance amplifier, cells of commit 9e6ca6c, scratch copies of `osc.sp` run with `signoff sim --at`):
 
-| Corner | Period settled within 0.01 % from |
-|---|---|
-| tt | 4.4 ms |
-| slow_cold | 5.6 ms |
-| fast_hot | 2.7 ms |
+| Corner | VDD, T | 0.01 % | 0.03 % | 0.1 % | Settled frequency |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 C | 4.45 ms | 4.45 ms | 3.45 ms | 0.99828 kHz |
+| slow_cold | 1.6 V, 0 C | 6.75 ms | 5.54 ms | 4.34 ms | 0.82858 kHz |
+| slow_cold | 1.6 V, 70 C | 8.06 ms | 6.85 ms | 5.64 ms | 0.82701 kHz |
+| slow_cold | 2.0 V, 0 C | 4.17 ms | 4.17 ms | 2.96 ms | 0.83185 kHz |
+| fast_hot | 2.0 V, 70 C | 3.49 ms | 2.68 ms | 2.68 ms | 1.22537 kHz |
+| fast_hot | 2.0 V, 0 C | 2.71 ms | 2.71 ms | 1.89 ms | 1.22924 kHz |
 
-The benches that start from the operating point discard 5.6 ms at every corner, which covers the slowest, and measure what follows: two periods in `osc`, one in each run of `tempco` and `line`. `startup` runs 11 ms, enough for six steady periods after it settles at slow_cold.
+The error falls to about 0.22 of itself each period. The benches that start from the operating point discard 5.6 ms at every corner, which covers every corner's own supply and temperature to 0.03 %, and measure one period after it (`osc`, and each run of `tempco` and `line`). At slow_cold with 70 C the period after 5.6 ms is still 0.06 % (618 ppm) away from its settled value, which can put about 9 ppm/C into `tempco` at slow_cold. That is small against the 1000 ppm/C row and the 400 ppm/C stretch, so we kept the window. `startup` runs 11 ms, enough for six steady periods after it settles at slow_cold.
+
+`mismatch` drives the analog core with bench phases of 540 us, close to the timer's half period at tt (501 us), and measures in its fourth bench period. With 600 us phases the charging capacitor stayed above V_R for 96 us after the trip, against 36 us now, and the same three seeds read 0.24 % higher.
 
 ## Changes
 
 | Bench | Simulated before | Simulated now |
 |---|---|---|
-| osc | 20 ms | 9.4 ms |
+| osc | 20 ms | 8.1 ms, one period measured |
 | tempco, line | 3 x 20 ms | 3 x 8.1 ms |
 | startup | 30 ms | 11 ms (22 ms for the 10 ms ramp) |
-| dip | 33 ms | 22 ms |
+| dip | 33 ms | 19 ms, dip after 3 ms of running |
 | discharge | (new) | 19 ms |
-| mismatch | 10.8 ms a seed | 4.8 ms a seed |
+| mismatch | 10.8 ms a seed | 4.35 ms a seed |
 
 Together with chgtol 1e-16 in place of 1e-17 (see `timer-timestep.md`) and the faster nulling loop (see `resistance_amplifier-nulling.md`), these brought the CI run to 182 CPU-minutes (CI run of commit a79511f, see the README).
 
