@@ -34,7 +34,7 @@ xload_b qb qnb out_b 0 vddd_b vddd_b 0 sg13g2_dfrbp_1
 .csparam vddd={vddd}
 .control
 save v(clk_out) v(out) v(out_a) v(out_b) i(vshift)
-tran 2n 100u
+tran 2n 100u 0 200n
 let vmid = vdd/2
 let dmid = vddd/2
 meas tran t_in_rise when v(clk_out)=$&vmid rise=1 td=25u

@@ -29,6 +29,7 @@ A switched-capacitor fraction gives V_beta = VDD/56, and the amplifier forces it
 | phase_latch | `cells/phase_latch.spice` | SR latch of two NOR gates with power-on hold |
 | clock_gen | `cells/clock_gen.spice` | non-overlapping p1 and p2 with complements (one starved ramp and snap a phase), output buffer |
 | wakeup_timer | `cells/wakeup_timer.spice` | the top level, wiring only |
+| level_down | `cells/level_down.spice` | VDD to VDDD level shifter for the digital wrapper, two sg13_hv inverters on VDDD, outside `wakeup_timer` |
 
 Junction areas of every MOS device come from the kit's sg13_hv subcircuits, which compute them from W when none is given. The resistance amplifier is drawn (`make gds` writes `build/gds/resistance_amplifier.gds` from the klayout.db script, see `doc/notes/resistance_amplifier-layout.md`), and every run simulates its extracted netlist with capacitance. The other blocks are schematics, whose long nets carry estimated wire capacitors.
 

@@ -31,6 +31,8 @@ Run once with `make -j6 -k crossings` on the cells of commit a1c728d (unchanged 
 | comparator.overdrive_mv (comparator_overdrive, 10) | 5.35 | 1.38 | **8.84** | 2.13 (signed -2.13) |
 | latch.reset_to_phi_us, set_to_phi_us (20) | 0.018, 0.021 | 0.019, 0.023 | 0.019, 0.024 | 0.019, 0.022 |
 | clockgen.gap_12_us, gap_21_us (1 to 5) | 2.49, 2.75 | 1.86, 1.96 | 3.23, 3.49 | 1.48, 1.58 |
+| level_down.delay_ns (level_down_delay, 100), see below | 3.93 | 4.42 | 6.89 | 3.05 |
+| level_down leakage high, low (pW, not judged) | 11.5, 0.005 | 62.7, 11.7 | 2.5, 0.004 | 263, 15.2 |
 
 `signoff sim` judges every row of the configuration at the corner it runs, so the make target also reports tt-only rows such as freq_typ as missed at the crossings. Those are not counted here.
 
@@ -39,4 +41,5 @@ Run once with `make -j6 -k crossings` on the cells of commit a1c728d (unchanged 
 - The start-up release missed at slow_cold_2v0 in the first run. At 2 nA, the first point of the mirror bench's sweep, the detector read the loop as dead and the injector was fully on. The injector's own current had taken the detector pair out of weak inversion. The pair is now twice as wide (`current_mirror-startup.md`), and the mirror rows above come from a rerun of the mirror bench at every crossing after that change. `osc` was not rerun at the crossings.
 - The comparator's overdrive at ss_bcs is 8.84 mV, 12 % inside its 10 mV limit. The fast ramp of bcs passives on slow transistors is its worst case.
 - The frequency at the wcs crossings (0.832 and 0.833 kHz) sits 11 % above the 0.75 kHz floor of freq_corners, and at the bcs crossings (1.22 kHz) 10 % below its 1.35 kHz ceiling. That spread is the kit's rppd and MIM corners, and the typical frequency (0.998 kHz) sits near the middle of the window, so there is nothing to move without a trim.
+- The level shifter was added later and run alone with `make crossings-level_down` on commit 2052a81. Its levels stay within 0.0002 % of the rails in both power-up orders at every crossing. Its delays were read with a 2 ns maximum step, before the bench was given a 200 ns maximum step, which left the tt figures unchanged.
 - Every other figure keeps at least 40 % of its limit.
