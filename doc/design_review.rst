@@ -138,7 +138,7 @@ The first whole timer was read as waveforms from runs of its first landing, and 
      - As S-1 and S-6.
      - CPU time of each bench from the final CI run, in the README.
    * - S-11
-     - A supply step of 0.2 V in 50 us while the timer runs (2.0 to 1.8 V, then 1.8 to 1.6 V). At tt and slow_cold the next two periods are up to 10 % short. At fast_hot the step down to 1.6 V gave spurious edges, one period of 91 us and two more of 0.32 and 0.71 ms, before the timer settled. The likely cause, not yet shown by a probe of the nodes, is the held V_R tap following VDD down through its top plate while the ramp of the timing capacitor does not, so the threshold falls below the ramp.
-     - minor (the specification sets no supply-step row, and the timer recovers within a few periods)
-     - None yet. A supply that moves by 10 % within a period is outside the operating conditions of the datasheet, which say so.
-     - Scratch copies of ``osc.sp`` with the two steps at 5.4 and 8.0 ms, at the three corners, outside CI. No row covers it.
+     - A supply step of 0.2 V in 50 us while the timer runs (2.0 to 1.8 V at 5.4 ms, then 1.8 to 1.6 V at 8.0 ms). At tt and slow_cold the next two periods were up to 10 % short. At fast_hot the resistor voltage ``sense`` fell from 32 mV to 4 mV within 300 us of the second step, so the amplifier had lost regulation of the reference current, and the start-up detector then fired and gave one period of 72 us and one of 653 us before the timer settled. V_R followed VDD/3 within 2 % through both steps, so the threshold is not the cause.
+     - minor (the specification sets no supply-step row, and the timer recovers within two periods)
+     - None yet. The recovery of the main amplifier after a fast supply step is the place to look (its nanoampere second stage slews the pass gate back). A supply that moves by 10 % within a period is outside the operating conditions of the datasheet, which say so.
+     - Scratch copy of ``osc.sp`` with the two steps, ``signoff sim`` at fast_hot on commit 665b737, and earlier scratch runs at tt and slow_cold, outside CI. No row covers it.
