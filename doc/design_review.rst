@@ -140,5 +140,5 @@ The first whole timer was read as waveforms from runs of its first landing, and 
    * - S-11
      - A supply step of 0.2 V in 50 us while the timer runs (2.0 to 1.8 V at 5.4 ms, then 1.8 to 1.6 V at 8.0 ms). At tt and slow_cold the next two periods were up to 10 % short. At fast_hot the resistor voltage ``sense`` fell from 32 mV to 4 mV within 300 us of the second step, so the amplifier had lost regulation of the reference current, and the start-up detector then fired and gave one period of 72 us and one of 653 us before the timer settled. V_R followed VDD/3 within 2 % through both steps, so the threshold is not the cause.
      - minor (the specification sets no supply-step row, and the timer recovers within two periods)
-     - None yet. The recovery of the main amplifier after a fast supply step is the place to look (its nanoampere second stage slews the pass gate back). A supply that moves by 10 % within a period is outside the operating conditions of the datasheet, which say so.
+     - None yet. The recovery of the main amplifier after a fast supply step is the place to look. Its internal nodes were not probed. A supply that moves by 10 % within a period is outside the operating conditions of the datasheet, which say so.
      - Scratch copy of ``osc.sp`` with the two steps, ``signoff sim`` at fast_hot on commit 665b737, and earlier scratch runs at tt and slow_cold, outside CI. No row covers it.
