@@ -42,7 +42,10 @@ xn out in 0 0 sg13_hv_nmos w=1u l=1u
 .ends comparator_bench_load
 
 * At the default gmin the operating point fails and falls back to a transient one.
-.options gmin=1e-15
+* Some mismatch samples at ss, 0 C and 1.6 V also need more than the default 100 Newton
+* iterations. Without them the run starts from a transient operating point with the bias
+* line 0.5 V high, and the comparator is starved for the first 300 us.
+.options gmin=1e-15 itl1=1000
 
 .csparam vdd={vdd}
 .csparam t_on={t_on}
