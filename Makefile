@@ -5,7 +5,7 @@ BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr ho
 CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
 CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen
 
-.PHONY: run test signoff ci lock gds crossings tempco-mismatch $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
+.PHONY: run test signoff ci lock gds crossings tempco-mismatch logic flow wrapper-spice $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 
 # Whole timer at typical: frequency and power
 run:
@@ -46,3 +46,20 @@ tempco-mismatch:
 # Layout of the resistance amplifier, drawn afresh by its klayout.db script (build/gds)
 gds:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/resistance_amplifier.py
+
+# DIGITAL WRAPPER
+KIT_CELLS := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
+WRAPPER := build/wrapper
+ROUTED := $(WRAPPER)/flow/results/ihp-sg13g2/tick_ctrl/base/6_final.v
+
+# RTL testbench and the flow, as signoff runs them
+logic flow:
+	signoff sim $(CONFIG) $@
+
+# Routed netlist of tick_ctrl in the kit's standard-cell SPICE, for the leakage run in osc
+wrapper-spice:
+	flow/run.sh $(WRAPPER)/flow
+	yosys -q -p "read_liberty -lib $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	    read_verilog $(ROUTED); hierarchy -check -top tick_ctrl; write_json $(WRAPPER)/tick_ctrl.json"
+	python3 tools/netlist_spice.py $(WRAPPER)/tick_ctrl.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
+	    --ports clk_timer,rst_n,enable,ready,tick --load clk_timer --comment "tick_ctrl as routed by flow/run.sh" -o $(WRAPPER)/tick_ctrl.spice

@@ -66,7 +66,7 @@ The plan of the timer was read by three reviewers before the first landing (find
 Review of the first timer
 -------------------------
 
-The first whole timer was read as waveforms from runs of its first landing, and the plan of the second and third stages was read once more (cases DR-8 to DR-10). The cases below are those found there. S-9 was the first landing's own list of open items.
+The first whole timer was read as waveforms from runs of its first landing, and the plan of the second and third stages was read once more (cases DR-8 to DR-11). The cases below are those found there. S-9 was the first landing's own list of open items.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,8 @@ The first whole timer was read as waveforms from runs of its first landing, and 
      - As S-1 and S-6.
      - CPU time of each bench from the final CI run, in the README.
 
+   * - DR-11
+     - The wrapper and the level shifter on VDDD were in no ngspice run, so the power of ``osc`` counted VDD only, and neither power-up order of VDD and VDDD was simulated.
+     - serious
+     - ``osc`` drives ``level_down`` from ``clk_out`` into the wrapper's clock buffer and adds a second pass of the routed wrapper in the kit's standard-cell SPICE (``doc/notes/osc-vddd-domain.md``). The wrapper has seven flip-flops and no port buffers (``doc/notes/tick_ctrl-leakage.md``).
+     - ``osc`` prints ``vdd_power_nw``, ``vddd_power_nw`` and their sum ``power_nw`` for rows ``power`` and ``power_stretch``; ``level_down`` rows ``level_down_vddd_first`` and ``level_down_vdd_first``; ``logic`` runs three power-up orders for rows ``logic_bench`` and ``logic_reset``.

@@ -32,6 +32,35 @@ A switched-capacitor fraction gives V_beta = VDD/56, and the amplifier forces it
 
 Junction areas of every MOS device come from the kit's sg13_hv subcircuits, which compute them from W when none is given. The resistance amplifier is drawn (`make gds` writes `build/gds/resistance_amplifier.gds` from the klayout.db script, see `doc/notes/resistance_amplifier-layout.md`), and every run simulates its extracted netlist with capacitance. The other blocks are schematics, whose long nets carry estimated wire capacitors.
 
+## Digital wrapper
+
+`tick_ctrl` (`rtl/tick_ctrl.sv`) sits in the MCU's always-on domain on VDDD (1.2 V, 1.08 to 1.32 V over the corners) and is built from the kit's sg13g2 standard cells. `level_down` brings `clk_out` onto VDDD as `clk_timer`. One flip-flop synchronises the release of `rst_n` and another synchronises `enable`, because the next sampling edge is always a whole timer period away. A four-bit count and a ready flag hold `ready` low for the first sixteen periods. `tick` is `clk_timer` passed through the kit's integrated clock gate (sg13g2_lgcp_1) and masked by the synchronised reset, so a tick is always one whole high phase of the timer clock. The routed block has 22 cells: seven sg13g2_dfrbpq_1, the clock gate, three clock buffers, ten gates and a tie cell.
+
+| Port | Direction | Domain | Reset value | Use |
+|---|---|---|---|---|
+| clk_timer | input | VDDD | | timer clock from `level_down` |
+| rst_n | input | VDDD, asynchronous | | reset, active low; must be low while VDDD comes up |
+| enable | input | VDDD, asynchronous | | lets ticks through once ready |
+| ready | output | VDDD | 0 | timer settled |
+| tick | output | VDDD | 0 | gated copy of `clk_timer` |
+
+| Event | Timing |
+|---|---|
+| ready rises | on the 17th rising edge of `clk_timer` after `rst_n` is released, sixteen whole periods after the edge that releases the synchroniser (one edge earlier when the release falls on an edge) |
+| first tick after enable rises | the high phase that starts at the second rising edge after the change |
+| last tick after enable falls | the high phase that starts at the first rising edge after the change |
+| rst_n falls | ready and tick fall at once, and a tick in progress is cut |
+
+Until both supplies are up and `rst_n` has been released, `tick` stays low and neither output is ever unknown once VDDD is up. With VDD off, `level_down` holds `clk_timer` low, so the synchroniser waits for the timer's first edge.
+
+Figures of the wrapper, each from one run on the working tree of branch `logic` (based on 960cd2d):
+
+| Run | Figure |
+|---|---|
+| `signoff sim signoff/tick.toml logic` (RTL with the kit's cell models, three power-up orders) | failures 0, unknown_outputs 0 |
+| `signoff sim signoff/tick.toml flow` (routed, 5 % derate) | route_violations 0, setup slack 739999.3 ns at the slow corner, hold slack 0.159 ns at the fast corner (the clock gate's enable) |
+| `signoff sim signoff/tick.toml osc --corner tt` (schematic timer with the extracted resistance amplifier, routed wrapper cells in the kit's SPICE without wire parasitics) | wrapper 6.38 nW, level shifter 0.06 nW, vddd_power_nw 6.44, vdd_power_nw 35.71, power_nw 42.15 |
+
 ## Results
 
 All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 4d393cf, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). Its forced_voltage figures come from a later `signoff run signoff/resistance_amplifier.toml` on the commit that gave that configuration the options line of `tick.toml`; the CI run had read -0.95, -1.07 and -0.89 %. `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
@@ -89,10 +118,11 @@ How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` a
 
 ## Use
 
-The project needs ngspice, KLayout, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
+The project needs ngspice, KLayout, Python 3, make, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool. Only SIGNOFF PASS is signed off; `signoff run signoff/tick.toml` ends SIGNOFF OPEN while items stand in `signoff/pending`.
 
-    make gds     # draws the resistance amplifier (build/gds), needed by every run
-    make run     # the whole timer at typical: frequency and power (about 4 minutes)
-    make test    # the tests of the project's own measurement code
+    make gds             # draws the resistance amplifier (build/gds), needed by every run
+    make wrapper-spice   # routes tick_ctrl and writes its SPICE netlist (build/wrapper), needed by osc
+    make run             # the whole timer at typical: frequency and power (about 4 minutes)
+    make test            # the tests of the project's own measurement code
 
-`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests, draws the layout and then runs `signoff run` on each configuration in `signoff/` (`tick.toml` for the whole timer, `resistance_amplifier.toml` for the drawn block alone). `make -j8 crossings` runs the crossing corners of `crossings/tick.toml`, which CI does not run; their results are in `doc/notes/crossings.md`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests, draws the layout, routes the wrapper and then runs `signoff run` on each configuration in `signoff/` (`tick.toml` for the whole timer, `resistance_amplifier.toml` for the drawn block alone). `make -j8 crossings` runs the crossing corners of `crossings/tick.toml`, which CI does not run; their results are in `doc/notes/crossings.md`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
