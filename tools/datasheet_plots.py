@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet from a signoff run folder and the model's sweeps."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
+SUPPLY = {"tt": 1.8, "slow_cold": 1.6, "fast_hot": 2.0}
+
+
+class PlotError(ValueError):
+    pass
+
+
+def printed_points(log, prefix, scale):
+    """Points that a bench printed as PREFIX<x> = value, x divided by scale."""
+    points = []
+    for match in re.finditer(rf"\b{prefix}(\d+) = ([-+0-9.eE]+)", log.read_text()):
+        points.append((int(match[1]) / scale, float(match[2])))
+    if not points:
+        raise PlotError(f"{log}: no {prefix} figures")
+    return sorted(points)
+
+
+def model_sweeps(path):
+    """Rows of the model's sweep table: corner, sweep (temp or vdd), x, freq_khz."""
+    sweeps = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                key = (row["corner"], row["sweep"])
+                sweeps.setdefault(key, []).append((float(row["x"]), float(row["freq_khz"])))
+            except (KeyError, ValueError) as error:
+                raise PlotError(f"{path}: unreadable row {row}: {error}") from None
+    if not sweeps:
+        raise PlotError(f"{path}: no rows")
+    return {key: sorted(points) for key, points in sweeps.items()}
+
+
+def run_log(run, bench, corner):
+    path = run / "spec" / bench / corner / "run.log"
+    if not path.is_file():
+        raise PlotError(f"no run log {path}")
+    return path
+
+
+def frequency_plot(run, sweeps, sweep, bench, prefix, scale, label, output):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        points = printed_points(run_log(run, bench, corner), prefix, scale)
+        axes.plot(*zip(*points), "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        if sweeps and (corner, sweep) in sweeps:
+            axes.plot(*zip(*sweeps[(corner, sweep)]), "-", color=COLOURS[corner], label=f"{corner}, model")
+    axes.set_xlabel(label)
+    axes.set_ylabel("frequency (kHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def startup_plot(run, output):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        wave = run / "spec" / "startup" / corner / "clk_out.txt"
+        times, values = edges.read_wave(wave)
+        found = edges.rising_edges(times, values, SUPPLY[corner] / 2)
+        if len(found) < 3:
+            raise PlotError(f"{wave}: fewer than three rising edges")
+        middles = [(a + b) / 2 * 1e3 for a, b in zip(found, found[1:])]
+        frequencies = [1e-3 / (b - a) for a, b in zip(found, found[1:])]
+        axes.plot(middles, frequencies, ".-", color=COLOURS[corner], label=corner)
+    axes.set_xlabel("time after the 100 us supply ramp starts (ms)")
+    axes.set_ylabel("frequency of each period (kHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="signoff run folder of tick.toml, such as build/signoff/tick")
+    parser.add_argument("--sweeps", help="CSV of the model's sweeps (corner, sweep, x, freq_khz)")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    run, out = Path(args.run), Path(args.out)
+    try:
+        sweeps = model_sweeps(args.sweeps) if args.sweeps else None
+        frequency_plot(run, sweeps, "temp", "tempco", "freq_khz_at_", 1, "temperature (C)",
+                       out / "frequency_temperature.png")
+        frequency_plot(run, sweeps, "vdd", "line", "freq_khz_at_", 10, "VDD (V)", out / "frequency_supply.png")
+        startup_plot(run, out / "startup.png")
+    except (OSError, PlotError, edges.EdgeError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
