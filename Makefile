@@ -1,11 +1,11 @@
 CONFIG := signoff/tick.toml
 CORNER ?= tt
-BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen
+BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen model
 
 CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
 CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen
 
-.PHONY: run test signoff ci lock gds crossings tempco-mismatch $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
+.PHONY: run test signoff ci lock gds crossings tempco-mismatch model-sweeps $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 
 # Whole timer at typical: frequency and power
 run:
@@ -42,6 +42,11 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%:
 tempco-mismatch:
 	mkdir -p build/crossings
 	signoff sim crossings/tick.toml tempco --corner tt -j 4 > build/crossings/tempco-mismatch.log 2>&1
+
+# Model over 0 to 70 C and 1.6 to 2.0 V at each corner, with whole-timer runs at a few points,
+# outside CI (about 2.5 CPU-hours; build/model-sweeps)
+model-sweeps:
+	python3 model/sweeps.py -j 2
 
 # Layout of the resistance amplifier, drawn afresh by its klayout.db script (build/gds)
 gds:

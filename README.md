@@ -66,6 +66,8 @@ All figures come from the signoff runs inside `.ci/run` on a clean clone of comm
 
 Every start-up case settles to the frequency of `osc` at the same corner. The goals on that distance (0.2 %) read 0.0002 % at tt for the 100 us ramp, the 10 ms ramp, the start from 0.8 V and the dip, 0.0008 % for the tap discharge, 0.021 % at slow_cold and 0.0008 % at fast_hot. The 30 mismatch seeds all ran. The loop margin is the worst of three: the main loop in p1 (77.0 deg at tt), in p2 with the nulling path (60.1 deg) and the nulling amplifier's own auto-zero loop (84.6 deg). At fast_hot every stepping method of the loop bench's operating point failed before the transient fallback, so that run carries the simulator's 1 pS from every node to ground (`doc/notes/timer-low-supply-start.md`), the size of the bench's own 1 Tohm holds; it was not run again without it.
 
+The command bench `model` (row `model_agreement`) came after that run. It simulates the blocks of each corner, sums the terms of the period from them and runs the whole timer beside the model, and its figures and run times are in `doc/notes/timer-model.md`.
+
 Outside CI: the crossing corners are in `doc/notes/crossings.md` (one miss, the start-up release at ss with 2.0 V and 0 C), the terms of the temperature behaviour and three mismatch samples over temperature (33.8 to 70.9 ppm/C) in `doc/notes/timer-temperature.md`, and the layout in `doc/notes/resistance_amplifier-layout.md` and `doc/resistance_amplifier_layout.png`.
 
 ### Run time
@@ -93,6 +95,6 @@ The project needs ngspice, KLayout, Python 3, make, the IHP SG13G2 kit under `$P
 
     make gds     # draws the resistance amplifier (build/gds), needed by every run
     make run     # the whole timer at typical: frequency and power (about 4 minutes)
-    make test    # the tests of the project's own measurement code
+    make test    # the tests of the project's own measurement code and of the model
 
-`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests, draws the layout and then runs `signoff run` on each configuration in `signoff/` (`tick.toml` for the whole timer, `resistance_amplifier.toml` for the drawn block alone). `make -j8 crossings` runs the crossing corners of `crossings/tick.toml`, which CI does not run; their results are in `doc/notes/crossings.md`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+`make BENCH CORNER=slow_cold` runs one bench at one corner through `signoff sim`, and `make ci` runs `.ci/run`, which runs the tests, draws the layout and then runs `signoff run` on each configuration in `signoff/` (`tick.toml` for the whole timer, `resistance_amplifier.toml` for the drawn block alone). `make model-sweeps` runs the model from 0 to 70 C and from 1.6 to 2.0 V at each corner, with whole-timer runs at a few of the points, and writes `build/model-sweeps/`. `make -j8 crossings` runs the crossing corners of `crossings/tick.toml`, which CI does not run; their results are in `doc/notes/crossings.md`. The design notes, including every design failure met so far, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
