@@ -298,7 +298,7 @@ def trip(header, netlist, isink, threshold, below, durations):
     stop = start + max(durations) + 20e-6
     steps = [
         "save v(vdd) " + " ".join(f"v(inp{index}) v(inn{index}) v(out{index})" for index in range(len(durations))),
-        f"tran 1u {stop:.6g} 0 2u",
+        f"tran 1u {stop:.9g} 0 2u",
         _reached(stop),
         "let level = v(vdd)[0]/2",
     ]

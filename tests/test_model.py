@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import unittest
 from dataclasses import replace
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
+import decks  # noqa: E402
 import netlist  # noqa: E402
 import period  # noqa: E402
 import spice  # noqa: E402
@@ -241,3 +243,11 @@ class Build(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StopTime(unittest.TestCase):
+    def test_trip_deck_runs_to_the_stop_it_checks(self):
+        deck = decks.trip("header.spice", "cells.spice", 4.123456789e-9, 0.6, 0.045, [3.127010452e-3])
+        tran = float(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
+        checked = float(re.search(r"^let stop_s = (\S+)", deck, re.M)[1])
+        self.assertLess(abs(tran - checked), 1e-9 * checked)
