@@ -32,21 +32,18 @@ xmirror_o2 n1 vd mirror_o vss sg13_hv_nmos w=3u l=10u
 
 * The mirror diode sits on the side that is off during the ramp, so a keep-alive current
 * holds it near its operating point and lets it follow the last millivolts. The two
-* keep-alive sources are unequal on purpose. Their 0.36 nA difference moves the static
-* trip about 11 mV ahead of the crossing, and the clamp-to-gain ratio another 9 mV. That
-* advance cancels the lag of the mirror, of n1 and of the output on a ramp of I/C. Both
-* track I, so the cancellation holds over VDD.
-xkeep_d vd bias tail_s vdd sg13_hv_pmos w=5.5u l=10u             ; 0.44 nA, centres the corners on zero
+* keep-alive sources are unequal on purpose. Their 0.34 nA difference moves the static
+* trip about 12 mV ahead of the crossing, which cancels the lag of the mirror, of n1 and
+* of the output on a ramp of I/C. Both track I, so the cancellation holds over VDD.
+xkeep_d vd bias tail_s vdd sg13_hv_pmos w=5.25u l=10u            ; 0.42 nA
 xkeep_o n1 bias tail_s vdd sg13_hv_pmos w=1u l=10u               ; 0.08 nA
-xclamp n1 n1 vss vss sg13_hv_nmos w=1u l=4u                      ; holds n1 near the gain device's trip, 4 um2 for offset
+xclamp n1 n1 vss vss sg13_hv_nmos w=2u l=2u                      ; holds n1 near the gain device's trip
 
 * SECOND STAGE
-* The gain and regeneration devices are kept narrow, because their gate-drain capacitance
-* feeds the rise of n2 back into n1 and holds the gain device on.
 xload_switch load_s readyb vdd vdd sg13_hv_pmos w=1u l=1u
 xload n2 bias load_s vdd sg13_hv_pmos w=18.75u l=10u             ; 1.5 nA
-xgain n2 n1 vss vss sg13_hv_nmos w=5u l=4u                       ; five times the clamp's W/L, trips with 0.3 nA left in the clamp
-xregen n1 n2 vss vss sg13_hv_nmos w=0.5u l=1u                    ; pulls n1 down once n2 rises
+xgain n2 n1 vss vss sg13_hv_nmos w=10u l=2u                      ; five clamp widths, trips with 0.3 nA left in the clamp
+xregen n1 n2 vss vss sg13_hv_nmos w=1u l=1u                      ; pulls n1 down once n2 rises
 xhold n2 readyb vss vss sg13_hv_nmos w=0.5u l=1u
 
 * OUTPUT

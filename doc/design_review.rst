@@ -147,3 +147,8 @@ The first whole timer was read as waveforms from runs of its first landing, and 
      - serious
      - ``osc`` drives ``level_down`` from ``clk_out`` into the wrapper's clock buffer and adds a second pass of the routed wrapper in the kit's standard-cell SPICE (``doc/notes/osc-vddd-domain.md``). The wrapper has seven flip-flops and no port buffers (``doc/notes/tick_ctrl-leakage.md``).
      - ``osc`` prints ``vdd_power_nw``, ``vddd_power_nw`` and their sum ``power_nw`` for rows ``power`` and ``power_stretch``; ``level_down`` rows ``level_down_vddd_first`` and ``level_down_vdd_first``; ``logic`` runs three power-up orders for rows ``logic_bench`` and ``logic_reset``.
+   * - DR-12
+     - Each reset freezes kT/C noise on the held capacitors (44 uV rms on a 2.1 pF beta tap, 0.14 % of the current for a whole half period), which ``.noise`` of a held circuit cannot see, so a jitter estimate from ``.noise`` alone reads low.
+     - minor (no row gates jitter)
+     - The model adds the sampled kT/C of the beta taps, the nulling hold and store pairs, the V_R taps and the timing node's reset, each at its extracted capacitance, to the continuous noise of the charging current and the comparator (``doc/notes/timer-model.md``). In the CI run of commit c7c2c33 the sampled beta and nulling terms are 964 and 950 ppm of the period at tt, against 1,753 ppm of continuous current noise, and the estimate is 2,262 ppm (2.25 us) rms a period at tt, 2,386 ppm at slow_cold and 2,256 ppm at fast_hot.
+     - ``model`` bench at every corner prints each jitter term and ``jitter_period_ppm``, documented as an estimate.

@@ -56,15 +56,25 @@ def run_log(run, bench, corner):
     return path
 
 
-def frequency_plot(run, sweeps, sweep, bench, prefix, scale, label, output):
+def relative(points, reference):
+    """Points as percent change against the point at x = reference."""
+    base = dict(points).get(reference)
+    if base is None:
+        raise PlotError(f"no point at {reference} to refer to")
+    return [(x, (value / base - 1) * 100) for x, value in points]
+
+
+def frequency_plot(run, sweeps, sweep, bench, prefix, scale, reference, label, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
         points = printed_points(run_log(run, bench, corner), prefix, scale)
-        axes.plot(*zip(*points), "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.plot(*zip(*relative(points, reference)), "o", color=COLOURS[corner],
+                  label=f"{corner}, transistors ({dict(points)[reference]:.4f} kHz)")
         if sweeps and (corner, sweep) in sweeps:
-            axes.plot(*zip(*sweeps[(corner, sweep)]), "-", color=COLOURS[corner], label=f"{corner}, model")
+            axes.plot(*zip(*relative(sweeps[(corner, sweep)], reference)), "-", color=COLOURS[corner],
+                      label=f"{corner}, model")
     axes.set_xlabel(label)
-    axes.set_ylabel("frequency (kHz)")
+    axes.set_ylabel("frequency change (%)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -101,9 +111,9 @@ def main(argv=None):
     run, out = Path(args.run), Path(args.out)
     try:
         sweeps = model_sweeps(args.sweeps) if args.sweeps else None
-        frequency_plot(run, sweeps, "temp", "tempco", "freq_khz_at_", 1, "temperature (C)",
+        frequency_plot(run, sweeps, "temp", "tempco", "freq_khz_at_", 1, 27, "temperature (C), against 27 C",
                        out / "frequency_temperature.png")
-        frequency_plot(run, sweeps, "vdd", "line", "freq_khz_at_", 10, "VDD (V)", out / "frequency_supply.png")
+        frequency_plot(run, sweeps, "vdd", "line", "freq_khz_at_", 10, 1.8, "VDD (V), against 1.8 V", out / "frequency_supply.png")
         startup_plot(run, out / "startup.png")
     except (OSError, PlotError, edges.EdgeError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

@@ -30,7 +30,10 @@ At the default gmin the operating point failed and ngspice fell back to a transi
 
 A scratch deck with six comparators on one bench bias line stopped with "timestep too small" on the bias node near the trips. Each copy got its own bias diode and the run completed.
 
-## Lag on the fastest ramp at ss
+## Lag on the fastest ramp at ss, a fix that was reverted
+
+The cell in use is the one before this section. The narrower second stage described here met its overdrive at every corner and crossing, but with it the whole timer stopped on a 10 ms supply ramp at tt (CI run of commit c7c2c33, `startup` with `ramp=10m`): "timestep too small" on the bias line at 2.95 ms, with VDD near 0.53 V. The same run through 4 ms with the cell before it went on past that point (`signoff sim signoff/tick.toml startup --corner tt --at ramp=10m --at stop=4m`, both cells, on a copy of commit c7c2c33). We reverted the cell, so the overdrive at ss_bcs is 8.84 mV again and stays listed as a thin margin. Why the narrow devices upset the bias line at half a volt was not found.
+
 
 At the crossing ss_bcs (ss transistors, bcs passives, 1.6 V, 0 C) the overdrive was 8.84 mV, against 4.3 to 4.6 mV at the table corners. The bcs capacitor gives the steepest ramp, and the ss devices at 0 C give the slowest nodes. We used a scratch deck with the bench's comparator and bias, inn held by a source and inp driven by a voltage ramp, schematic. With a very slow ramp (0.01 mV/us) the static trip sits 19.3 to 19.7 mV ahead of the crossing at all seven corners, for the old and the new cell alike, so the spread over the corners is lag and not advance. With equal keep-alive sources the new cell's static trip is 8.9 mV ahead at tt, which leaves about 11 mV to their difference and about 9 mV to the clamp-to-gain ratio.
 

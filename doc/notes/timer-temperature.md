@@ -17,7 +17,7 @@ Change of the period against 27 C, in percent. The rppd term is I(27 C) / I(T) -
 
 Runs: `signoff sim signoff/tick.toml refamp --corner C --at temp=0,27,70` and the same for `comparator`, at commit 8b30c4d's circuit (extracted resistance amplifier). The timer's figures come from `tempco` in the CI run of commit de1456e, with the extracted resistance amplifier. The box tempco is 41.2, 35.7 and 44.9 ppm/C at tt, slow_cold and fast_hot, against 1000 (stretch 400).
 
-The table was made with the comparator before its gain and regeneration devices were narrowed (commit 7e81a34). With that comparator the delay was 5.3, 3.7 and 0.8 us at 0, 27 and 70 C at tt. With the present one it is 2.30, 0.81 and -1.94 us (`signoff sim signoff/tick.toml comparator --corner tt --at temp=0,27,70`, commit 7e81a34), a fall of 4.24 us in place of 4.5 us, so it cancels slightly less of rppd's drift, and `tempco` at tt reads 49.3 ppm/C (same commit) in place of 41.2. It falls because its built-in trip advance (the difference of its two keep-alive sources) grows against the lag of its nanoampere nodes as the temperature rises.
+The comparator's delay is 5.3, 3.7 and 0.8 us at 0, 27 and 70 C at tt. It falls because its built-in trip advance (the difference of its two keep-alive sources) grows against the lag of its nanoampere nodes as the temperature rises.
 
 ## Latch and clock generator
 
