@@ -5,7 +5,7 @@ BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr ho
 CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
 CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen level_down
 
-.PHONY: run test signoff ci lock gds crossings tempco-mismatch logic flow wrapper-spice model-sweeps $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
+.PHONY: run test signoff ci lock gds crossings tempco-mismatch logic flow wrapper-spice model-sweeps plots $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 
 # Whole timer at typical: frequency and power
 run:
@@ -68,3 +68,7 @@ wrapper-spice:
 	    read_verilog $(ROUTED); hierarchy -check -top tick_ctrl; write_json $(WRAPPER)/tick_ctrl.json"
 	python3 tools/netlist_spice.py $(WRAPPER)/tick_ctrl.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
 	    --ports clk_timer,rst_n,enable,ready,tick --load clk_timer --comment "tick_ctrl as routed by flow/run.sh" -o $(WRAPPER)/tick_ctrl.spice
+
+# Datasheet plots from the last signoff run of tick.toml and the model's sweeps
+plots:
+	python3 tools/datasheet_plots.py build/signoff/tick --sweeps build/model-sweeps/sweeps.csv --out doc

@@ -47,7 +47,9 @@ cw_p2b p2b 0 60f
 * The nulling loop settles within three bench periods. The half periods are taken in the
 * fourth: from each phase's rising edge to the rising edge of the comparator it enables.
 .control
-optran 0 0 0 100n 10u 0
+* The transient operating point takes 50 ns steps, as in osc. With 100 ns steps seed 29
+* failed it on the bias line.
+optran 0 0 0 50n 10u 0
 save v(p1) v(p2) v(reset) v(set) v(vdd)
 * The step is held to 2 us as in the whole-timer decks. With 5 us, two of the thirty
 * seeds stopped with "timestep too small" between edges.

@@ -18,6 +18,7 @@ import edges  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
 SUPPLY = {"tt": 1.8, "slow_cold": 1.6, "fast_hot": 2.0}
+NOMINAL = {"tt": (27, 1.8), "slow_cold": (0, 1.6), "fast_hot": (70, 2.0)}
 
 
 class PlotError(ValueError):
@@ -35,17 +36,28 @@ def printed_points(log, prefix, scale):
 
 
 def model_sweeps(path):
-    """Rows of the model's sweep table: corner, sweep (temp or vdd), x, freq_khz."""
+    """The model's sweeps by corner: frequency against temperature at the corner's own supply,
+    and against supply at the corner's own temperature."""
     sweeps = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
+            if row.get("freq_khz") == "":
+                print(f"datasheet_plots: the sweep gave no frequency at {row.get('corner')}, "
+                      f"{row.get('temp')} C, {row.get('vdd')} V; the curve leaves it out", file=sys.stderr)
+                continue
             try:
-                key = (row["corner"], row["sweep"])
-                sweeps.setdefault(key, []).append((float(row["x"]), float(row["freq_khz"])))
+                corner, temp, vdd, freq = row["corner"], float(row["temp"]), float(row["vdd"]), float(row["freq_khz"])
             except (KeyError, ValueError) as error:
                 raise PlotError(f"{path}: unreadable row {row}: {error}") from None
+            if corner not in NOMINAL:
+                continue
+            own_temp, own_vdd = NOMINAL[corner]
+            if abs(vdd - own_vdd) < 1e-6:
+                sweeps.setdefault((corner, "temp"), []).append((temp, freq))
+            if abs(temp - own_temp) < 1e-6:
+                sweeps.setdefault((corner, "vdd"), []).append((vdd, freq))
     if not sweeps:
-        raise PlotError(f"{path}: no rows")
+        raise PlotError(f"{path}: no rows at the corners' own supply or temperature")
     return {key: sorted(points) for key, points in sweeps.items()}
 
 
@@ -57,11 +69,12 @@ def run_log(run, bench, corner):
 
 
 def relative(points, reference):
-    """Points as percent change against the point at x = reference."""
-    base = dict(points).get(reference)
-    if base is None:
-        raise PlotError(f"no point at {reference} to refer to")
-    return [(x, (value / base - 1) * 100) for x, value in points]
+    """Points as percent change against the value at x = reference, interpolated linearly."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= reference <= x1:
+            base = y0 + (y1 - y0) * (reference - x0) / (x1 - x0)
+            return [(x, (value / base - 1) * 100) for x, value in points]
+    raise PlotError(f"no points on either side of {reference}")
 
 
 def frequency_plot(run, sweeps, sweep, bench, prefix, scale, reference, label, output):
@@ -69,10 +82,14 @@ def frequency_plot(run, sweeps, sweep, bench, prefix, scale, reference, label, o
     for corner in CORNERS:
         points = printed_points(run_log(run, bench, corner), prefix, scale)
         axes.plot(*zip(*relative(points, reference)), "o", color=COLOURS[corner],
-                  label=f"{corner}, transistors ({dict(points)[reference]:.4f} kHz)")
+                  label=f"{corner}, transistors")
         if sweeps and (corner, sweep) in sweeps:
-            axes.plot(*zip(*relative(sweeps[(corner, sweep)], reference)), "-", color=COLOURS[corner],
-                      label=f"{corner}, model")
+            try:
+                curve = relative(sweeps[(corner, sweep)], reference)
+            except PlotError as error:
+                print(f"datasheet_plots: model curve of {corner} left out: {error}", file=sys.stderr)
+            else:
+                axes.plot(*zip(*curve), "-", color=COLOURS[corner], label=f"{corner}, model")
     axes.set_xlabel(label)
     axes.set_ylabel("frequency change (%)")
     axes.grid(True, alpha=0.3)
@@ -105,7 +122,7 @@ def startup_plot(run, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="signoff run folder of tick.toml, such as build/signoff/tick")
-    parser.add_argument("--sweeps", help="CSV of the model's sweeps (corner, sweep, x, freq_khz)")
+    parser.add_argument("--sweeps", help="CSV of the model's sweeps (columns corner, temp, vdd, freq_khz)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)

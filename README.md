@@ -64,60 +64,86 @@ Figures of the wrapper, each from one run on the working tree of branch `logic` 
 
 ## Results
 
-All figures come from the signoff runs inside `.ci/run` on a clean clone of commit 4d393cf, with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run; the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone and "schematic" for those that also hold a schematic block. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught). Its forced_voltage figures come from a later `signoff run signoff/resistance_amplifier.toml` on the commit that gave that configuration the options line of `tick.toml`; the CI run had read -0.95, -1.07 and -0.89 %. `signoff/tick.toml` ended SIGNOFF OPEN: the failing items are the six model, logic and flow rows and the planted fault `short_select_switch`, all in `signoff/pending`. Limits in the first block are the specification's; the second block holds the project's own rows.
+The figures come from the last CI run, `.ci/run` on a clean clone of commit 14c3fdd with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run, and the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone or of the project's own commands, and "schematic" for those that also hold a schematic block. The power rows count VDD and VDDD, with the level shifter in the timer's run and the routed wrapper in the kit's standard-cell SPICE in a second pass of the same deck. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught).
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 0.9983 | (not judged) | (not judged) |
-| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 0.9983 | 0.8286 | 1.2250 |
-| power | osc.power_nw | 80 nW (stretch 45) at tt | 35.6 | | |
-| tempco | tempco.tc_ppm_per_c | 1000 ppm/C (stretch 400) | 41.2 | 35.7 | 44.9 |
-| line | line.ls_pct_per_v | 2 %/V | 0.97 | 0.99 | 0.84 |
-| sigma | mismatch.freq_khz | sigma/mean 1 % | 0.71 % (30 seeds, 0.9887 to 1.0180 kHz) | | |
-| startup | startup.settle_ms | 20 ms | 2.54 | 3.22 | 1.95 |
-| loop_phase_margin | loop.phase_margin_deg | 45 deg | 60.1 | 61.0 | 60.9 |
-| forced_voltage | refamp.iref_error_pct | ±3 % (`resistance_amplifier.toml`) | -0.96 | -1.07 | -0.93 |
-| startup_slow_ramp | startup.settle_ms | 30 ms | 10.55 | | |
-| startup_from_low_supply | startup.settle_ms | 20 ms | 2.52 | | |
-| restart_after_dip | dip.settle_ms | 20 ms | 2.32 | | |
-| restart_after_tap_discharge | discharge.settle_ms | 20 ms | 1.12 | | |
-| vr_hold | hold_vr.vr_droop_pct | 0.1 % | 0.048 | 0.043 | 0.046 (0.046 at 70 C, 1.6 V) |
-| beta_hold | hold_ra.beta_droop_pct | 0.1 % | 0.013 | 0.009 | 0.062 (0.059 at 70 C, 1.6 V) |
-| null_hold | hold_ra.null_droop_pct | 0.1 % | 0.0007 | 0.0004 | 0.0008 (0.0008 at 70 C, 1.6 V) |
-| refamp_offset | refamp.offset_uv | 64 uV | 6.7 | 0.9 | 19.1 |
-| null_settling | refamp.null_settle_periods | 5 | 3 | 4 | 3 |
-| comparator_overdrive | comparator.overdrive_mv | 10 mV | 4.34 | 4.63 | 2.21 |
-| reset_ends_p1 | latch.reset_to_phi_us | 20 us | 0.018 | 0.019 | 0.019 |
-| set_ends_p2 | latch.set_to_phi_us | 20 us | 0.022 | 0.024 | 0.022 |
-| gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 2.37 | 3.31 | 1.44 |
-| gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 2.57 | 3.47 | 1.57 |
-| mirror_ratio | mirror.ratio_spread_pct | 0.5 % | 0.14 | 0.15 | 0.18 |
-| startup_release | mirror.kick_at_high_current_pct | 10 % | 3e-8 | 3e-8 | 1e-6 |
+`signoff/tick.toml` ended SIGNOFF FAIL in that run, and CI failed. One of the 30 mismatch seeds (seed 29) stopped because its operating point failed at the bias line, so `sigma` had no figure (the other 29 give 0.715 % sigma over mean, 1.0014 kHz mean). The mismatch bench was mended afterwards with 50 ns steps for its transient operating point (`doc/notes/timer-timestep.md`), and seed 29 then ran to 0.99205 kHz (its deck from that CI run, run by hand with only that step changed). The whole of CI was not run again after the mend, so no clean-clone run of the final commit exists. The earlier CI run of commit c7c2c33, with a narrower comparator that was then reverted, gave 0.732 % over all 30 seeds. Besides that, the run failed nothing outside `signoff/pending`. Limits in the first block are the specification's, and the second block holds the project's own rows.
 
-Every start-up case settles to the frequency of `osc` at the same corner. The goals on that distance (0.2 %) read 0.0002 % at tt for the 100 us ramp, the 10 ms ramp, the start from 0.8 V and the dip, 0.0008 % for the tap discharge, 0.021 % at slow_cold and 0.0008 % at fast_hot. The 30 mismatch seeds all ran. The loop margin is the worst of three: the main loop in p1 (77.0 deg at tt), in p2 with the nulling path (60.1 deg) and the nulling amplifier's own auto-zero loop (84.6 deg). At fast_hot every stepping method of the loop bench's operating point failed before the transient fallback, so that run carries the simulator's 1 pS from every node to ground (`doc/notes/timer-low-supply-start.md`), the size of the bench's own 1 Tohm holds; it was not run again without it.
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 0.9989 |  |  | schematic |
+| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 0.9989 | 0.829 | 1.226 | schematic |
+| power | osc.power_nw | at most 80 nW | 42.14 |  |  | schematic |
+| power_stretch | osc.power_nw | at most 45 nW (stretch) | 42.14 |  |  | schematic |
+| tempco | tempco.tc_ppm_per_c | at most 1000 ppm/C | 40.64 | 34.6 | 44.77 | schematic |
+| tempco_stretch | tempco.tc_ppm_per_c | at most 400 ppm/C (stretch) | 40.64 | 34.6 | 44.77 | schematic |
+| line | line.ls_pct_per_v | at most 2 %/V | 0.9761 | 1.005 | 0.827 | schematic |
+| startup | startup.settle_ms | at most 20 ms | 2.534 | 3.219 | 1.955 | schematic |
+| loop_phase_margin | loop.phase_margin_deg | at least 45 deg | 60.12 | 60.95 | 60.94 | configured |
+| model_agreement | model.freq_error_pct | at most 2 % | 0.07159 | 0.04162 | 0.09689 | schematic |
+| logic_bench | logic.failures | at most 0 | 0 |  |  | configured |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  | configured |
+| flow_violations | flow.route_violations | at most 0 | 0 |  |  | configured |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 739999.3 |  |  | configured |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1592 |  |  | configured |
 
-The command bench `model` (row `model_agreement`) came after that run. It simulates the blocks of each corner, sums the terms of the period from them and runs the whole timer beside the model, and its figures and run times are in `doc/notes/timer-model.md`.
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| startup_slow_ramp | startup.settle_ms | at most 30 ms | 10.96 (ramp=10m stop=22m) |  |  | schematic |
+| startup_from_low_supply | startup.settle_ms | at most 20 ms | 2.52 (vstart=0.8) |  |  | schematic |
+| restart_after_dip | dip.settle_ms | at most 20 ms | 2.283 |  |  | schematic |
+| restart_after_tap_discharge | discharge.settle_ms | at most 20 ms | 1.122 |  |  | schematic |
+| freq_slow_cold | osc.freq_khz | 0.75 to 1.35 kHz |  | 0.829 |  | schematic |
+| freq_fast_hot | osc.freq_khz | 0.75 to 1.35 kHz |  |  | 1.226 | schematic |
+| startup_freq_tt | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
+| startup_freq_slow_cold | startup.settled_freq_khz | 0.75 to 1.35 kHz |  | 0.8288 |  | schematic |
+| startup_freq_fast_hot | startup.settled_freq_khz | 0.75 to 1.35 kHz |  |  | 1.226 | schematic |
+| startup_slow_ramp_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 (ramp=10m stop=22m) |  |  | schematic |
+| startup_from_low_supply_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 (vstart=0.8) |  |  | schematic |
+| restart_after_dip_freq | dip.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
+| restart_after_tap_discharge_freq | discharge.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
+| vr_hold | hold_vr.vr_droop_pct | at most 0.1 % | 0.04803 | 0.04282 | 0.04596 | schematic |
+| vr_hold_low_supply_hot | hold_vr.vr_droop_pct | at most 0.1 % |  |  | 0.04631 (temp=70 vdd=1.6) | schematic |
+| beta_hold | hold_ra.beta_droop_pct | at most 0.1 % | 0.01257 | 0.008639 | 0.06152 | configured |
+| beta_hold_low_supply_hot | hold_ra.beta_droop_pct | at most 0.1 % |  |  | 0.05904 (temp=70 vdd=1.6) | configured |
+| null_hold | hold_ra.null_droop_pct | at most 0.1 % | 0.0007 | 0.0004 | 0.0008 | configured |
+| null_hold_low_supply_hot | hold_ra.null_droop_pct | at most 0.1 % |  |  | 0.0008 (temp=70 vdd=1.6) | configured |
+| refamp_offset | refamp.offset_uv | at most 64 uV | 6.722 | 0.8594 | 19.07 | configured |
+| null_settling | refamp.null_settle_periods | at most 5 | 3 | 4 | 3 | configured |
+| comparator_overdrive | comparator.overdrive_mv | at most 10 mV | 4.336 | 4.63 | 2.213 | schematic |
+| reset_ends_p1 | latch.reset_to_phi_us | at most 20 us | 0.018 | 0.019 | 0.019 | schematic |
+| set_ends_p2 | latch.set_to_phi_us | at most 20 us | 0.022 | 0.024 | 0.022 | schematic |
+| gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 2.368 | 3.308 | 1.435 | schematic |
+| gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 2.573 | 3.472 | 1.574 | schematic |
+| mirror_ratio | mirror.ratio_spread_pct | at most 0.5 % | 0.14 | 0.1518 | 0.1757 | schematic |
+| startup_release | mirror.kick_at_high_current_pct | at most 10 % | 3e-08 | 3e-08 | 1e-06 | schematic |
+| startup_charge | mirror.dead_charge_na | at least 20 nA | 96.38 | 57.42 | 138.1 | schematic |
+| level_down_delay | level_down.delay_ns | at most 100 ns | 4.13 | 6.89 | 3.05 | schematic |
+| level_down_high | level_down.high_drop_pct | at most 10 % | 0 | 0 | 0.0002 | schematic |
+| level_down_low | level_down.low_rise_pct | at most 10 % | 1e-05 | 4e-06 | 7e-05 | schematic |
+| level_down_vddd_first | level_down.vddd_first_low_pct | at most 10 % | 1e-05 | 4e-06 | 7e-05 | schematic |
+| level_down_vdd_first | level_down.vdd_first_high_drop_pct | at most 10 % | 0 | 0 | 0.0002 | schematic |
 
-Outside CI: the crossing corners are in `doc/notes/crossings.md` (one miss, the start-up release at ss with 2.0 V and 0 C), the terms of the temperature behaviour and three mismatch samples over temperature (33.8 to 70.9 ppm/C) in `doc/notes/timer-temperature.md`, and the layout in `doc/notes/resistance_amplifier-layout.md` and `doc/resistance_amplifier_layout.png`.
+Every start-up case settles to the frequency of `osc` at the same corner, and each goal on that distance (0.2 %) was met. The model's jitter estimate is 2.2 to 2.4 ppt of the period rms at the three corners (`doc/design_review.rst`, DR-12). The VDDD domain draws 6.4 nW at tt, most of it the wrapper's leakage, and about 234 nW at fast_hot (CI run of commit c7c2c33), which the datasheet states. The planted faults `thin_oxide_select_switch`, `keep_alive_swapped`, `ready_one_short` and the layout fault `floating_top_unit` are caught, and `short_select_switch` is listed in `signoff/pending` as not caught.
+
+Outside CI: the crossing corners are in `doc/notes/crossings.md`, the terms of the temperature behaviour in `doc/notes/timer-temperature.md`, and the model in `doc/notes/timer-model.md`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-The whole of `.ci/run` took 9,095 s (152 min) of CPU, user and system, and 22 min of wall time on 8 cores with nothing else running, so it needs about 76 min on a 2-core machine. That is 2 CPU-minutes over the budget of 150. `osc` at tt took 208 s of user CPU alone (`/usr/bin/time signoff sim signoff/tick.toml osc --corner tt`, same circuit). Wall time of each run in the CI run, eight CPU-bound runs at once, one thread a run:
+The whole of `.ci/run` of commit 14c3fdd took 10,818 s (180 min) of CPU, user and system, and 34 min of wall time on 8 cores, with two simulations of the model's sweeps running beside it for part of the run, so it needs about 90 min on a 2-core machine. That is within the 200 CPU-minutes of the stage with the model, the wrapper and the flow, and over the 150 planned before them (`signoff/pending`). The CI run of commit c7c2c33 took 11,003 s. Wall time of each run in the CI run of commit 14c3fdd, eight CPU-bound runs at once, one thread a run:
 
 | Bench | Each run | Runs | Sum |
 |---|---|---|---|
-| osc | 197 to 267 s (tt 224 s) | 3 | 689 s |
-| tempco (3 temperatures a run) | 492 to 709 s | 3 | 1,768 s |
-| line (3 supplies a run) | 523 to 616 s | 3 | 1,719 s |
-| startup | 214 to 377 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,349 s |
-| dip, discharge | 464 s, 437 s | 1 each | 901 s |
-| mismatch | 67 to 82 s | 30 | 2,099 s |
-| block benches | 1 to 42 s | 26 | 357 s |
-| resistance_amplifier.toml (DRC, LVS, pex, refamp, fault) | | | about 2 min |
+| osc | 295 to 374 s (tt 332 s) | 3 | 1,001 s |
+| tempco (3 temperatures a run) | 636 to 924 s | 3 | 2,299 s |
+| line (3 supplies a run) | 653 to 858 s | 3 | 2,267 s |
+| startup | 303 to 512 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,930 s |
+| dip, discharge | 470 s, 496 s | 1 each | 966 s |
+| mismatch | 88 to 119 s | 30 (one stopped at once) | 3,002 s |
+| model | 398 to 467 s | 3 | 1,293 s |
+| flow, logic | 62 s, 1 s | 1 each | 63 s |
+| block benches | 2 to 53 s | 29 | 499 s |
 
-An earlier CI run of the same circuit (commit 5dbd312) took 181 CPU-minutes while four more simulations of our own ran beside it for its first 13 minutes. The CPU time of a run grows when the machine is oversubscribed, so the figure above is the one to plan by.
-
-How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
+`osc` at tt took 270 s of CPU alone (`/usr/bin/time -v signoff sim signoff/tick.toml osc --corner tt` on the wrapper's branch, before the merge), of which the wrapper pass is about 31 s. How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
 
 ## Use
 

@@ -47,3 +47,7 @@ The same bench with the supply ramp in its transient operating point stopped in 
 After the V_R copies grew to 2 pF and the resistance amplifier was drawn and given dummy switches, the CI run of commit de1456e stopped in seeds 2 and 6 at tt, at 1.634 and 2.883 ms. Both times lie between edges, where the step had grown to the bench's 5 us maximum. With a 2 us maximum step, as in the whole-timer decks, both seeds ran through (scratch copies of their CI decks, about 80 s of CPU each against about 70 s).
 
 The same CI run showed a measuring fault. Seed 1 printed -5.06 kHz, because its vc2 comparator tripped just after the bench's start time, and the bench paired that trip with the next rise of p2. Seed 2 did the same at 2 us steps, 64 ns after the start time. Each trip is now taken after its own phase has risen, and a half period that is not positive prints no figure. Seed 2 then gave 1.0052 kHz.
+
+## Operating point of a mismatch seed
+
+In the CI run of commit 14c3fdd, seed 29 of `mismatch` stopped before its first time point: every method of the operating point failed, and the transient operating point with 100 ns steps ended with "timestep too small" on the bias line. The same seed had run in the CI run of commit c7c2c33, whose comparator was narrower, so the failure follows the draw. With 50 ns steps, as `osc` already uses, the operating point of seed 29 converges (its run.sp from that CI run, run by hand with only the step changed). The bench now takes 50 ns steps. The other 29 seeds were not run again with it.
