@@ -66,7 +66,7 @@ Figures of the wrapper, each from one run on the working tree of branch `logic` 
 
 The figures come from the last CI run, `.ci/run` on a clean clone of commit 14c3fdd with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run, and the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone or of the project's own commands, and "schematic" for those that also hold a schematic block. The power rows count VDD and VDDD, with the level shifter in the timer's run and the routed wrapper in the kit's standard-cell SPICE in a second pass of the same deck. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught).
 
-`signoff/tick.toml` ended SIGNOFF FAIL in that run, and CI failed. One of the 30 mismatch seeds (seed 29) stopped because its operating point failed at the bias line, so `sigma` had no figure (the other 29 give 0.715 % sigma over mean, 1.0014 kHz mean). The mismatch bench was mended afterwards with 50 ns steps for its transient operating point (`doc/notes/timer-timestep.md`), and seed 29 then ran to 0.99205 kHz (its deck from that CI run, run by hand with only that step changed). The whole of CI was not run again after the mend, so no clean-clone run of the final commit exists. The earlier CI run of commit c7c2c33, with a narrower comparator that was then reverted, gave 0.732 % over all 30 seeds. Besides that, the run failed nothing outside `signoff/pending`. Limits in the first block are the specification's, and the second block holds the project's own rows.
+`signoff/tick.toml` ended SIGNOFF FAIL in that run, and CI failed. One of the 30 mismatch seeds (seed 29) stopped because its operating point failed at the bias line, so `sigma` had no figure (the other 29 give 0.715 % sigma over mean, 1.0014 kHz mean). The mismatch bench was mended afterwards with 50 ns steps for its transient operating point (`doc/notes/timer-timestep.md`), and seed 29 then ran to 0.99205 kHz (its deck from that CI run, run by hand with only that step changed). After the mend, `signoff sim signoff/tick.toml mismatch --corner tt -j 8` on commit 4d33b15 ran all 30 seeds and gave 0.735 % sigma over mean (0.98706 to 1.0165 kHz), so `sigma` is met there. The whole of CI was not run again after the mend, so no clean-clone run of the final commit exists. The earlier CI run of commit c7c2c33, with a narrower comparator that was then reverted, gave 0.732 % over all 30 seeds. Besides that, the run failed nothing outside `signoff/pending`. Limits in the first block are the specification's, and the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|

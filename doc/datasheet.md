@@ -40,7 +40,7 @@ Schematic blocks with the extracted resistance amplifier, from the CI run of com
 | Power of the VDDD domain alone | | 6.4 nW | 0.58 nW | 234 nW | (CI run of commit c7c2c33) |
 | Temperature coefficient | box over 0, 27, 70 C | 40.6 ppm/C | 34.6 ppm/C | 44.8 ppm/C | at most 1000 ppm/C (400 stretch) |
 | Line sensitivity | 1.6 to 2.0 V | 0.98 %/V | 1.01 %/V | 0.83 %/V | at most 2 %/V |
-| Frequency sigma over mean | 30 mismatch seeds | 0.732 % (CI run of commit c7c2c33) | | | at most 1 % |
+| Frequency sigma over mean | 30 mismatch seeds | 0.735 % (`signoff sim ... mismatch` on commit 4d33b15) | | | at most 1 % |
 | Start-up to steady oscillation | 100 us ramp | 2.53 ms | 3.22 ms | 1.96 ms | at most 20 ms |
 | Start-up | 10 ms ramp | 10.96 ms | | | at most 30 ms |
 | Start-up | from 0.8 V | 2.52 ms | | | at most 20 ms |
@@ -50,7 +50,7 @@ Schematic blocks with the extracted resistance amplifier, from the CI run of com
 | Level shifter delay | into a flip-flop clock pin | 4.1 ns | 6.9 ns | 3.1 ns | at most 100 ns |
 | Wrapper timing | routed, slow and fast Liberty, 5 % derate | setup slack 740 us, hold slack 0.16 ns | | | at least 0 |
 
-The sigma of the run of commit 14c3fdd is missing, because one seed stopped there (README). Every start-up case settles within 0.03 % of the steady frequency of its corner.
+The sigma of the CI run of commit 14c3fdd is missing, because one seed stopped there. The bench was mended and all 30 seeds were run again alone (README). Every start-up case settles within 0.03 % of the steady frequency of its corner.
 
 ## Typical curves
 
