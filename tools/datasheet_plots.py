@@ -77,6 +77,16 @@ def relative(points, reference):
     raise PlotError(f"no points on either side of {reference}")
 
 
+def save(figure, axes, xlabel, ylabel, output):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
 def frequency_plot(run, sweeps, sweep, bench, prefix, scale, reference, label, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
@@ -90,13 +100,7 @@ def frequency_plot(run, sweeps, sweep, bench, prefix, scale, reference, label, o
                 print(f"datasheet_plots: model curve of {corner} left out: {error}", file=sys.stderr)
             else:
                 axes.plot(*zip(*curve), "-", color=COLOURS[corner], label=f"{corner}, model")
-    axes.set_xlabel(label)
-    axes.set_ylabel("frequency change (%)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(figure, axes, label, "frequency change (%)", output)
 
 
 def startup_plot(run, output):
@@ -110,13 +114,7 @@ def startup_plot(run, output):
         middles = [(a + b) / 2 * 1e3 for a, b in zip(found, found[1:])]
         frequencies = [1e-3 / (b - a) for a, b in zip(found, found[1:])]
         axes.plot(middles, frequencies, ".-", color=COLOURS[corner], label=corner)
-    axes.set_xlabel("time after the 100 us supply ramp starts (ms)")
-    axes.set_ylabel("frequency of each period (kHz)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(figure, axes, "time after the 100 us supply ramp starts (ms)", "frequency of each period (kHz)", output)
 
 
 def main(argv=None):
