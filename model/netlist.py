@@ -82,9 +82,9 @@ def flatten(cells, top):
                     walk(model, name + ".", dict(zip(inner_ports, nodes)))
                 else:
                     devices.append(Device(name, nodes, model, params))
-            elif words[0].startswith("c"):
-                devices.append(Device(name, [net(fields[0]), net(fields[1])], "c", {"value": fields[2]}))
-            elif words[0][0] in "rvimdlqejfgh":
+            elif words[0][0] in "cr":
+                devices.append(Device(name, [net(fields[0]), net(fields[1])], words[0][0], {"value": fields[2]}))
+            elif words[0][0] in "vimdlqejfgh":
                 devices.append(Device(name, [net(node) for node in fields[:2]], words[0][0], params))
 
     walk(top, "", {port: port for port in cells[top][0]})
