@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := osc tempco line startup dip discharge loop mismatch mirror hold_vr hold_ra refamp comparator latch clockgen model
 
 CROSSINGS := slow_cold_2v0 fast_hot_1v6 ss_bcs ff_wcs
-CROSSING_BENCHES := osc mirror refamp hold_ra hold_vr comparator latch clockgen level_down
+CROSSING_BENCHES := osc loop mirror refamp hold_ra hold_vr comparator latch clockgen level_down
 
 .PHONY: run test signoff ci lock gds crossings tempco-mismatch logic flow wrapper-spice model-sweeps plots $(BENCHES) $(addprefix crossings-,$(CROSSING_BENCHES))
 

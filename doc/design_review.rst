@@ -20,8 +20,8 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - DR-2
      - From the operating point the taps and the hold capacitor sit near 0 V, so a short window measures start-up and ``.ac`` linearises a dead amplifier.
      - fatal for the loop row, serious for the others
-     - ``osc``, ``tempco`` and ``line`` discard 5.6 ms, which covers every corner's settling to 0.03 % (``doc/notes/timer-run-cost.md``), print ``settle_ms`` and measure the next period. ``mismatch`` measures in the fourth bench period, after the nulling loop has settled. ``loop`` holds every floating node with 1 Tohm from a source at its settled voltage.
-     - ``osc``, ``tempco``, ``line`` print ``settle_ms``. ``loop`` prints ``pass_current_na`` beside ``phase_margin_deg``. ``startup`` at every corner shows the window is longer than the start-up. Row ``null_settling`` (5 periods) holds the nulling loop's own settling.
+     - ``osc``, ``tempco`` and ``line`` discard 5.6 ms, which covers every corner's settling to 0.03 % (``doc/notes/timer-run-cost.md``), print ``settle_ms`` and measure the next period. ``mismatch`` measures in the fourth bench period, after the nulling loop has settled. ``loop`` holds the taps and beta on a source at V_beta and gives the hold and store nodes their DC point from the nulling amplifier's outputs through 1e12 H.
+     - ``osc``, ``tempco``, ``line`` print ``settle_ms``. ``loop`` prints ``pass_current_na`` beside ``phase_margin_deg`` and fails below 1 nA, the dead state. ``startup`` at every corner shows the window is longer than the start-up. Row ``null_settling`` (5 periods) holds the nulling loop's own settling.
    * - DR-3
      - With no current there is no edge, and without an edge no copy is refreshed, so the timer can stay dead.
      - fatal when reached
@@ -41,7 +41,7 @@ The plan of the timer was read by three reviewers before the first landing (find
      - 8 Mohm of minimum-width rppd carries about 1.5 pF, which puts its pole near 33 kHz.
      - minor
      - The Miller capacitor holds the loop's unity-gain frequency near 2 kHz, and the resistor is 16 segments of 0.5 um width.
-     - ``loop`` at every corner prints ``ugf_khz``. The repeat on the extracted layout waits for the layout.
+     - ``loop`` at every corner prints ``ugf_p1_khz`` and ``ugf_p2_khz`` on the extracted layout.
    * - DR-7
      - Whole-timer runs with settle windows make CI far longer than the plan said.
      - serious for CI time
@@ -60,7 +60,7 @@ The plan of the timer was read by three reviewers before the first landing (find
    * - R2-3
      - One phase margin does not cover the loop in p2 with the nulling path, nor the nulling amplifier's own auto-zero loop.
      - serious
-     - Fixed in the bench: the nulling amplifier is its own subcircuit with the store node and the gate it drives on separate ports, so the bench opens that loop too. ``loop.phase_margin_deg`` is the worst of p1, p2 and the auto-zero loop.
+     - Fixed in the bench: it opens the nulling amplifier's store input apart from the store node as well as the pass device's gate. ``loop.phase_margin_deg`` is the worst of p1, p2 and the auto-zero loop.
      - ``loop`` at every corner prints the three margins.
 
 Review of the first timer
@@ -152,3 +152,8 @@ The first whole timer was read as waveforms from runs of its first landing, and 
      - minor (no row gates jitter)
      - The model adds the sampled kT/C of the beta taps, the nulling hold and store pairs, the V_R taps and the timing node's reset, each at its extracted capacitance, to the continuous noise of the charging current and the comparator (``doc/notes/timer-model.md``). In the CI run of commit c7c2c33 the sampled beta and nulling terms are 964 and 950 ppm of the period at tt, against 1,753 ppm of continuous current noise, and the estimate is 2,262 ppm (2.25 us) rms a period at tt, 2,386 ppm at slow_cold and 2,256 ppm at fast_hot.
      - ``model`` bench at every corner prints each jitter term and ``jitter_period_ppm``, documented as an estimate.
+   * - S-12
+     - Opened at the pass gate with the real mirror, p2 had 38 deg, since the second-stage load sat on the mirror's diode node.
+     - serious
+     - Load gate on a filtered bias copy (``doc/notes/resistance_amplifier-load-bias.md``).
+     - ``loop`` at every corner.

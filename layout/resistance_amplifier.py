@@ -509,8 +509,21 @@ def amplifiers(layout, name):
         gate_via(cell, pad)
         cell.wire("m2", [pad, (pad[0], -8.0)])
         phase_pins.append((net, pad[0]))
-    cell.ring("p", -2.0, -2.2, 79.6, 11.0)
-    cell.box("tgo", -1.3, -1.2, 78.6, 9.8)
+
+    # LOAD BIAS, NMOS
+    # The mirror and the sink of the load-bias branch share their grounded middle strip east of the pass device, placed
+    # so that their leads pass between the gate drops of the PMOS stack above. The branch's nets take tracks at the
+    # east end of channel C1, which is free beyond the pass device.
+    east = []
+    load_nmos = pair(cell, "n", 0.5, 2, 92.83, 0.0, "top")
+    cell.box("m1", load_nmos["middle"][0] - 0.08, -2.5, load_nmos["middle"][0] + 0.08, 0.0)
+    east.append(("vss", lead(cell, load_nmos["middle"], up_a, 1)))
+    east.append(("load_mirror", lead(cell, load_nmos["left"], up_a, 1)))
+    east.append(("load_ref", lead(cell, load_nmos["right"], up_a, 1)))
+    for pad in load_nmos["gates"]:
+        east.append(("load_mirror", gate_via(cell, pad)))
+    cell.ring("p", -2.0, -2.2, 99.0, 11.0)
+    cell.box("tgo", -1.3, -1.2, 98.0, 9.8)
 
     # ROW B2
     y2 = 27.0
@@ -529,6 +542,25 @@ def amplifiers(layout, name):
 
     nulling_pair(9.375, 0.0, 5, 2.5, "null_tail", "fb", "null_in")
     nulling_pair(3.125, 40.0, 2.5, 2.0, "naux_tail", "store", "store_ref")
+
+    # LOAD BIAS, PMOS
+    # Five devices stacked east of the nulling pairs, each 2.6 um above and 0.8 um right of the one below, so that
+    # every strip and gate pad has a lane of its own. Sources on vdd drop to the ring, the rest lead down to C1.
+    for k, (length, left, right, gate_net) in enumerate(((20, "vdd", "load_bias", "load_bias"),
+                                                         (20, "vss", "load_bias", "load_ref"),
+                                                         (10, "load_ref", "load_mid", "load_ref"),
+                                                         (10, "vdd", "load_mid", "load_mid"),
+                                                         (10, "vdd", "load_mirror", "bias_main"))):
+        device = cell.mos("p", 0.3, length, 78.5 + 0.8 * k, y2 + 2.6 * k)
+        for net, strip in ((left, device["left"]), (right, device["right"])):
+            if net == "vdd":
+                cell.box("m1", strip[0] - 0.08, 25.0, strip[0] + 0.08, strip[1])
+            else:
+                east.append((net, lead(cell, strip, y2 - 1.0, -1)))
+        if gate_net == "bias_main":
+            used.append((gate_net, "c3", gate_via(cell, device["gate"])))
+        else:
+            east.append((gate_net, gate_via(cell, device["gate"])))
 
     # ROW B1
     y1 = 56.3
@@ -551,7 +583,7 @@ def amplifiers(layout, name):
     for x, w in ((80.0, 10.935), (91.68, 10.94)):
         load = cell.mos("p", w, 10, x, y1, mirror=x > 90)
         down("pass_gate", load["right" if x > 90 else "left"], y1 - 1.0)
-        gate("bias_main", load["gate"], "c3")
+        gate("load_bias", load["gate"], "c3")
         source = load["left" if x > 90 else "right"]
         cell.box("m1", source[0] - 0.08, y1 + w, source[0] + 0.08, 77.0)
     cell.ring("n", -2.0, 25.2, 103.0, 76.6)
@@ -584,7 +616,7 @@ def amplifiers(layout, name):
         "c2": Channel(cell, 41.2, ["bias_null", "null_tail", "naux_tail", "null_out", "store", "store_ref", "null_ref",
                                    "null_in", "fb", "beta", "pass_gate", "main_tail", "aux_tail", "stage1_out", "hold",
                                    "hold_ref", "stage1_ref"]),
-        "c3": Channel(cell, 70.4, ["bias_main", "stage1_out", "hold", "hold_ref", "stage1_ref", "fb", "beta"]),
+        "c3": Channel(cell, 70.4, ["bias_main", "stage1_out", "hold", "hold_ref", "stage1_ref", "fb", "beta", "load_bias"]),
         "c4": Channel(cell, 78.2, ["stage1_out", "pass_gate", "store", "store_ref", "vss", "hold", "hold_ref"]),
     }
     cell.via(71.5, 11.5, "m1", "m2", ends=False)
@@ -605,6 +637,19 @@ def amplifiers(layout, name):
         cell.wire("m2", [(x, min(tracks)), (x, max(tracks))])
         for one in names:
             channels[one].stub(net, x, channels[one].track[net])
+
+    # EAST END OF C1
+    # The tracks of null_out to null_ref, whose reach ends west of the pass device. load_bias climbs to C3 outside the
+    # well.
+    east_channel = Channel(cell, channels["c1"].track["null_out"] - 0.4, ["load_bias", "load_mid", "load_ref",
+                                                                          "load_mirror", "vss"])
+    for net, (x, y) in east:
+        east_channel.stub(net, x, y)
+    riser = 105.2
+    cell.wire("m2", [(riser, east_channel.track["load_bias"]), (riser, channels["c3"].track["load_bias"])])
+    east_channel.stub("load_bias", riser, east_channel.track["load_bias"])
+    channels["c3"].stub("load_bias", riser, channels["c3"].track["load_bias"])
+    east_channel.draw()
 
     # PINS
     # Every pin leaves the bottom edge on Metal2; beta enters on Metal4 at the left edge.

@@ -22,7 +22,7 @@ A switched-capacitor fraction gives V_beta = VDD/56, and the amplifier forces it
 | Block | File | Contents |
 |---|---|---|
 | current_mirror | `cells/current_mirror.spice` | self-cascode PMOS mirror, 1:1 charging output, the bias line of every block, start-up detector and injector |
-| resistance_amplifier | `cells/resistance_amplifier.spice`, `layout/resistance_amplifier.py` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input, nulling amplifier with auto-zero switches and 0.6 pF storage capacitors, dummy switches on p1b and p2b, NMOS pass device, 16 rppd segments; drawn |
+| resistance_amplifier | `cells/resistance_amplifier.spice`, `layout/resistance_amplifier.py` | two beta copies (1 + 55 units), two-stage Miller amplifier with a nulling input and its second-stage load on a filtered copy of the bias line, nulling amplifier with auto-zero switches and 0.6 pF storage capacitors, dummy switches on p1b and p2b, NMOS pass device, 16 rppd segments; drawn |
 | threshold | `cells/threshold.spice` | two V_R copies (1 + 2 units of 0.68 pF) with their top-plate latch |
 | timing_caps | `cells/timing_caps.spice` | C1 and C2, steering and reset switches |
 | comparator | `cells/comparator.spice` | two stages, PMOS input, clamped first stage, enable sequence; two instances |

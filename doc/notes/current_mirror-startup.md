@@ -22,4 +22,4 @@ The injector stays off over the whole release sweep at the three corners and the
 
 With the wider pair, the bench's operating point of the dead copy failed at slow_cold (every stepping method), and ngspice fell back to a transient operating point that printed 0.03 nA of start-up current. A transient from there gives 57 nA. The dead copy now has its own supply, ramped from 0 V in 10 us as at power-up, and `dead_charge_na` is the mean charging current from 250 to 300 us. It reads 96 / 57 / 138 nA at tt, slow_cold and fast_hot and 57 to 138 nA at the crossings (mirror bench, schematic). A new row, `startup_charge`, holds it at 20 nA or more, five times the operating current.
 
-The pair's gate sits on the resistor node. A scratch copy of the loop bench at tt with the pair on sense gave a phase margin of 59.2 degrees (60.2 with the old 15/10 um pair). The bench itself keeps its stand-in, because with the pair added its operating point failed at tt and fast_hot.
+The pair's gate sits on the resistor node. The loop bench wires the real mirror, pair included, as the top level does, and its operating point converges at every corner and crossing (resistance_amplifier-load-bias.md).

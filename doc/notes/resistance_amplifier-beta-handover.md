@@ -62,7 +62,7 @@ Sense now moves by at most 3.1 mV at an edge, against 6.4 mV before (tt, extract
 
 The other checks on the extracted layout of 70ace5c:
 
-- `loop`: phase_margin_deg 60.1, 60.9 and 59.1 deg at tt, slow_cold and fast_hot.
+- `loop` (the bench of that time, broken between sense and fb with a stand-in mirror): phase_margin_deg 60.1, 60.9 and 59.1 deg at tt, slow_cold and fast_hot.
 - `hold_ra`: beta_droop_pct 0.013, 0.009 and 0.062, and 0.009, 0.010 and 0.059 at 70 C and 1.6 V. null_droop_pct stays below 0.001 everywhere.
 - `signoff run signoff/resistance_amplifier.toml -j 2` ends SIGNOFF PASS, with the planted fault caught by LVS.
 - `osc` at tt, the whole timer with the extracted block: 0.9846 kHz and 40.9 nW in 317 s of CPU, against about 0.983 kHz and 41 nW before.
@@ -71,4 +71,4 @@ The other checks on the extracted layout of 70ace5c:
 
 - The bench drives p1 and p1b with simultaneous 100 ns edges. In the timer p1b switches one inverter earlier than p1 and the line edges take about 0.3 us, so the dummies take their charge slightly before the switches let it go. The residual steps and the copy difference at other edge timings have not been measured.
 - beta still dips by about 1 mV for a few tens of nanoseconds at each edge, because a switch and its dummy do not change state at the same instant. The amplifier is far too slow to follow these dips.
-- `resistance_amplifier_null` takes p1b and p2b for its dummies, and `loop.sp` holds its second, opened instance in p1 with p1b low and p2b high.
+- `resistance_amplifier_null` takes p1b and p2b for its dummies.

@@ -22,7 +22,7 @@ The block forces V_beta = VDD/56 across an 8 Mohm rppd resistor through an NMOS 
 - Copy switches: a reset T-switch (tap to ground) and an output T-switch (tap to `beta`), all NMOS W/L = 0.3/0.45 um. The middle node of each T sits on `sense` while the T is open, so the device next to the held node sees only the amplifier offset.
 - Dummy switches: NMOS with source and drain joined, on the complementary phases, beside the output switches (on `beta`), the nulling input switches (on `beta`, `fb` and the nulling input) and the T-switch devices on `sense`. They take back the channel charge that the switches leave on nodes that float in the non-overlap gap (see resistance_amplifier-beta-handover.md).
 - Top-plate driver: three starved inverters from `bias_null`. The first (2.5 nA into a 3.4 fF MIM and the gates) delays the rise by about 1 us after the reset switch opens, the last (about 150 nA) charges the top plate in about 0.5 us.
-- Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at 1.75 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um).
+- Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at about 1.65 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um). The second stage's PMOS load takes its gate from `load_bias`, a class-AB copy of `bias_main` behind a pole near 600 Hz, not from `bias_main` itself (resistance_amplifier-load-bias.md).
 - Resistor: 16 rppd segments of 0.5 um x 984 um (0.5 Mohm each at typical), 1.46 pF of distributed capacitance in total.
 - Nulling amplifier: single stage, PMOS input pair on 0.75 nA and its own nulling pair on 0.25 nA. In p1 its inputs are shorted to `fb` and its output is stored on its nulling input. In p2 it senses `beta` against `fb` and drives the hold capacitor of the main amplifier's nulling input.
 - Hold and store capacitors: 0.6 pF each (1 pF in the first cut, see resistance_amplifier-nulling.md), pseudo-differential. A twin switch samples the nulling amplifier's diode node onto a twin 1 pF capacitor in the same phase, so switch charge and leakage reach both gates of each nulling pair alike.
@@ -31,7 +31,7 @@ The design currents at typical are 3.0 nA for the main amplifier and 1.0 nA for 
 
 ## Results
 
-Schematic simulations at each corner. The tables are of the first cut with 1 pF hold and store capacitors. With 0.6 pF the nulling loop settles in 3, 4 and 3 periods, the offset is 27, 24 and 41 uV and the p2 margin 60.6, 61.3 and 59.9 deg at tt, slow_cold and fast_hot (see resistance_amplifier-nulling.md); of the other figures, iref_error_pct moved most, by up to 0.04 percentage points. The transient benches start from the operating point found by ngspice's transient op (see resistance_amplifier-operating-point.md). A run of `refamp.sp` takes about 16 s of CPU, the others less.
+Schematic simulations at each corner. The tables are of the first cut with 1 pF hold and store capacitors. With 0.6 pF the nulling loop settles in 3, 4 and 3 periods and the offset is 27, 24 and 41 uV at tt, slow_cold and fast_hot (see resistance_amplifier-nulling.md); of the other figures, iref_error_pct moved most, by up to 0.04 percentage points. The transient benches start from the operating point found by ngspice's transient op (see resistance_amplifier-operating-point.md). A run of `refamp.sp` takes about 16 s of CPU, the others less.
 
 `refamp.sp` (settle window 10 ms, then five periods):
 
@@ -44,14 +44,7 @@ Schematic simulations at each corner. The tables are of the first cut with 1 pF 
 | null_settle_periods | 6 | 7 | 5 |
 | supply_na (block vdd pin) | 4.63 | 3.89 | 5.47 |
 
-`loop.sp` (loop broken between sense and fb, both phases held static):
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| phase_margin_deg | 66.9 | 67.6 | 66.1 |
-| phase_margin_p1_deg | 78.5 | 79.0 | 77.8 |
-| ugf_khz | 1.94 | 1.66 | 2.07 |
-| pass_current_na | 4.03 | 3.44 | 5.06 |
+The loop bench of these first runs broke the loop between sense and fb and fed the amplifiers from a stand-in diode, so it missed the path through the mirror's bias line. The bench now opens the loop at the pass device's gate with the real mirror, and its figures are in resistance_amplifier-load-bias.md.
 
 `hold_ra.sp` (eighth period, scaled to 0.5 ms, negative droop means a rise):
 

@@ -8,7 +8,7 @@ The block is drawn by `layout/resistance_amplifier.py`, a klayout.db script that
 
 The two beta copies stand west and east of the amplifiers, copy B mirrored, so their arrays are about 140 um apart. Each copy has its top-plate driver on its outer side and its T-switches under the corner of its array that faces the amplifiers. A grounded Metal5 and TopMetal1 wall stands between each copy and the amplifiers.
 
-The amplifiers hold three rows. The lowest row carries every NMOS (nulling switches, mirror loads, second stage, pass device) in a substrate ring; above it the nulling amplifier's and the main amplifier's PMOS share one well ring, with a well tie strip between the two rows. The hold, store and Miller capacitors stand above the well. Nets run between the rows in channels where each net has its own Metal3 track.
+The amplifiers hold three rows. The lowest row carries every NMOS (nulling switches, mirror loads, second stage, pass device, the NMOS of the load-bias branch) in a substrate ring; above it the nulling amplifier's and the main amplifier's PMOS share one well ring, with a well tie strip between the two rows. The hold, store and Miller capacitors stand above the well. Nets run between the rows in channels where each net has its own Metal3 track.
 
 A Metal3 bus under the circuit carries every port, and the rppd bank lies below it.
 
@@ -37,6 +37,7 @@ Note that the top unit sees no MIM on its four sides while the tap units see the
 - The hold pair and the store pair stand side by side. In every channel each twin's tracks have neighbours of the same role (hold beside null_out and stage1_out, hold_ref beside null_ref and stage1_ref), which brings the twins' couplings within 30 % of each other (hold to null_out 7.1 fF, hold_ref to null_ref 5.5 fF).
 - The 16 rppd segments lie side by side at 1.5 um pitch with a grounded dummy strip at each side of the bank.
 - The second-stage load is two devices of 10.935 and 10.94 um, because half of 21.875 um is off the grid.
+- The load-bias branch (`resistance_amplifier-load-bias.md`) has its NMOS pair east of the pass device and its five PMOS stacked east of the nulling amplifier's store pair, each 2.6 um above and 0.8 um right of the one below, so that every strip and gate pad has a lane of its own. Its nets use the east end of channel C1, where the tracks of null_out to null_ref end further west, and `load_bias` climbs to channel C3 on Metal2 just outside the well. The NMOS pair sits where its leads pass between the gate drops of the PMOS stack.
 
 ## Coupling onto the held nodes
 

@@ -15,10 +15,6 @@ The transient benches (`refamp.sp`, `hold_ra.sp`) therefore set `optran 0 0 0 10
 
 ## Operating point for the loop analysis
 
-`loop.sp` needs a true DC solution with both loops closed, and ngspice's `ac` computes its own operating point again instead of reusing the one from `op`. With a fixed starting guess the operating point converged at one corner and fell back to the transient op at another, and the analysis then ran on a dead amplifier (pass current near zero, loop gain below 0 dB).
+`loop.sp` needs a true DC solution with every loop closed, and ngspice's `ac` computes its own operating point again for each phase. The bench wires the real mirror, so the loop also has its dead state with no current. The first bench, on a stand-in diode with ideal bias sources, needed node guesses that followed the corner table to converge.
 
-- The node guesses (`.nodeset`) for the pass gate, the first-stage nodes and the nulling nodes follow the supply of the corner table, because the supply rises from slow to fast process there.
-- `itl1=1000` and `gmin=1e-14` were added.
-- The p1 analysis runs on exactly the circuit of the first `op`, so its own operating point starts from a converged one. The store sources are set from that point only afterwards, for the p2 analysis.
-
-With these, all operating points of `loop.sp` converged directly at tt, slow_cold and fast_hot. A run at another supply than the corner's own may need other guesses.
+The bench now gives each floating node a DC path that the clocked circuit would also settle to: the taps sit on a source at V_beta through 1 Tohm, beta on the same source through 1 Mohm, and the hold and store nodes reach the nulling amplifier's outputs through 1e12 H, which is open above 1 Hz. With these and `itl1=1000`, `gmin=1e-14`, every operating point of the bench is found by ngspice's gmin stepping, without guesses, at tt, slow_cold, fast_hot and the four crossings. `tools/loop_bench.py` fails the run when the pass current is below 1 nA, the dead state, instead of printing margins of a dead amplifier.
