@@ -20,21 +20,25 @@ xaux_ref stage1_ref hold_ref aux_tail vdd sg13_hv_pmos w=5u l=10u
 
 * MAIN AMPLIFIER, SECOND STAGE
 xstage2 pass_gate stage1_out vss vss sg13_hv_nmos w=8.4u l=10u        ; 2.8 loads, so no systematic offset
-xstage2_load pass_gate load_bias vdd vdd sg13_hv_pmos w=21.875u l=10u  ; about 1.65 nA
+xstage2_load pass_gate load_bias vdd vdd sg13_hv_pmos w=19.685u l=10u  ; 1.65 nA with the tenth below
+xstage2_load_fast pass_gate bias_main vdd vdd sg13_hv_pmos w=2.19u l=10u
 xmiller pass_gate stage1_out cap_cmim w=18u l=18u                     ; 0.5 pF, loop crossover near 2 kHz
 
 * SECOND-STAGE LOAD BIAS
 * bias_main carries the pass current, so a load biased from it returns the pass gate's swing
 * onto itself in positive feedback, at about half the loop gain near crossover. The load takes
-* its gate from load_bias, which follows bias_main behind a pole near 600 Hz: it sits between
+* its gate from load_bias, which follows bias_main behind a pole near 700 Hz: it sits between
 * a diode to vdd and a source follower from load_ref, each at about 25 pA. A large error turns
 * one of the two on exponentially, so load_bias is never slewed by a small fixed current.
+* A tenth of the load stays on bias_main, so the second stage still works while load_bias
+* lags at start-up and at low supply, where the stack below has no headroom. It costs about
+* 3 degrees of margin.
 xload_bias_copy load_mirror bias_main vdd vdd sg13_hv_pmos w=0.3u l=10u   ; about 50 pA
 xload_bias_mirror load_mirror load_mirror vss vss sg13_hv_nmos w=0.5u l=2u
 xload_bias_sink load_ref load_mirror vss vss sg13_hv_nmos w=0.5u l=2u
 xload_ref_top load_mid load_mid vdd vdd sg13_hv_pmos w=0.3u l=10u      ; load_ref two gate drops below vdd
 xload_ref_bottom load_ref load_ref load_mid vdd sg13_hv_pmos w=0.3u l=10u
-xload_bias_up load_bias load_bias vdd vdd sg13_hv_pmos w=0.3u l=20u    ; the load carries about 65 times
+xload_bias_up load_bias load_bias vdd vdd sg13_hv_pmos w=0.3u l=20u    ; about 25 pA
 xload_bias_down vss load_ref load_bias vdd sg13_hv_pmos w=0.3u l=20u
 
 * PASS DEVICE AND RESISTOR

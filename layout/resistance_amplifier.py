@@ -579,13 +579,18 @@ def amplifiers(layout, name):
 
     main_pair(12.5, 0.0, 5, 2.5, "main_tail", ("stage1_ref", "stage1_out"), "fb", "beta")
     main_pair(3.125, 40.0, 2.5, 2.0, "aux_tail", ("stage1_out", "stage1_ref"), "hold", "hold_ref")
-    # The second-stage load is two devices of 10.935 and 10.94 um, since half of 21.875 um is off the grid.
-    for x, w in ((80.0, 10.935), (91.68, 10.94)):
+    # The second-stage load on load_bias is two devices of 8.745 and 10.94 um. Its part on bias_main stands above the
+    # narrower one, 0.8 um to the west, so that its gate and strips have lanes of their own.
+    for x, w in ((80.0, 8.745), (91.68, 10.94)):
         load = cell.mos("p", w, 10, x, y1, mirror=x > 90)
         down("pass_gate", load["right" if x > 90 else "left"], y1 - 1.0)
         gate("load_bias", load["gate"], "c3")
         source = load["left" if x > 90 else "right"]
         cell.box("m1", source[0] - 0.08, y1 + w, source[0] + 0.08, 77.0)
+    fast_load = cell.mos("p", 2.19, 10, 79.2, y1 + 10.345)
+    down("pass_gate", fast_load["left"], y1 - 1.0)
+    gate("bias_main", fast_load["gate"], "c3")
+    cell.box("m1", fast_load["right"][0] - 0.08, fast_load["right"][2], fast_load["right"][0] + 0.08, 77.0)
     cell.ring("n", -2.0, 25.2, 103.0, 76.6)
     cell.tap("n", -2.0, 53.8, 103.0, 54.8)
     cell.box("nwell", -3.62, 23.58, 104.62, 78.22)

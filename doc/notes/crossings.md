@@ -20,14 +20,14 @@ Run once with `make -j6 -k crossings` on the cells of commit a1c728d, with the e
 | mirror.ratio_spread_pct (mirror_ratio, 0.5) | 0.141 | 0.157 | 0.152 | 0.176 |
 | mirror.kick_at_high_current_pct (startup_release, 10), see below | 2e-8 (was 100, missed) | 1e-6 | 3e-8 | 1e-6 |
 | mirror.dead_charge_na (startup_charge, at least 20), see below | 124 | 72 | 57 | 138 |
-| loop.phase_margin_deg (loop_phase_margin, at least 45) | 64.3 | 68.6 | 66.5 | 67.2 |
+| loop.phase_margin_deg (loop_phase_margin, at least 45) | 61.4 | 65.5 | 63.1 | 64.4 |
 | refamp.iref_error_pct (forced_voltage, ±3) | -0.85 | -1.15 | -1.22 | -0.83 |
-| refamp.offset_uv (refamp_offset, 64) | 4.2 | 13.4 | 3.3 | 13.4 |
+| refamp.offset_uv (refamp_offset, 64) | 4.0 | 13.2 | 3.1 | 13.2 |
 | refamp.null_settle_periods (null_settling, 5) | 3 | 4 | 4 | 3 |
-| refamp.beta_copy_diff_uv | -5.8 | 3.9 | -2.9 | 7.5 |
+| refamp.beta_copy_diff_uv | -5.8 | 4.0 | -2.6 | 7.4 |
 | refamp.tap_a_step_mv, tap_b_step_mv | -0.0010, -0.0017 | -0.0016, -0.0023 | -0.0005, -0.0006 | -0.0027, -0.0039 |
-| hold_ra.beta_droop_pct (beta_hold, 0.1) | 0.009 (0.010) | 0.060 (0.060) | 0.047 (0.060) | 0.011 (0.012) |
-| hold_ra.null_droop_pct (null_hold, 0.1) | 0.0002 (0.0004) | 0.0004 (0.0004) | 0.0002 (0.0004) | 0.0005 (0.0004) |
+| hold_ra.beta_droop_pct (beta_hold, 0.1) | 0.009 (0.010) | 0.060 (0.060) | 0.047 (0.059) | 0.011 (0.012) |
+| hold_ra.null_droop_pct (null_hold, 0.1) | 0.0002 (0.0004) | 0.0004 (0.0004) | 0.0002 (0.0005) | 0.0005 (0.0004) |
 | hold_vr.vr_droop_pct (vr_hold, 0.1) | 0.040 (0.045) | 0.046 (0.046) | 0.051 (0.054) | 0.038 (0.039) |
 | comparator.overdrive_mv (comparator_overdrive, 10) | 5.35 | 1.38 | **8.84** | 2.13 (signed -2.13) |
 | latch.reset_to_phi_us, set_to_phi_us (20) | 0.018, 0.021 | 0.019, 0.023 | 0.019, 0.024 | 0.019, 0.022 |

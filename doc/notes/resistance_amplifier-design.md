@@ -22,7 +22,7 @@ The block forces V_beta = VDD/56 across an 8 Mohm rppd resistor through an NMOS 
 - Copy switches: a reset T-switch (tap to ground) and an output T-switch (tap to `beta`), all NMOS W/L = 0.3/0.45 um. The middle node of each T sits on `sense` while the T is open, so the device next to the held node sees only the amplifier offset.
 - Dummy switches: NMOS with source and drain joined, on the complementary phases, beside the output switches (on `beta`), the nulling input switches (on `beta`, `fb` and the nulling input) and the T-switch devices on `sense`. They take back the channel charge that the switches leave on nodes that float in the non-overlap gap (see resistance_amplifier-beta-handover.md).
 - Top-plate driver: three starved inverters from `bias_null`. The first (2.5 nA into a 3.4 fF MIM and the gates) delays the rise by about 1 us after the reset switch opens, the last (about 150 nA) charges the top plate in about 0.5 us.
-- Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at about 1.65 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um). The second stage's PMOS load takes its gate from `load_bias`, a class-AB copy of `bias_main` behind a pole near 600 Hz, not from `bias_main` itself (resistance_amplifier-load-bias.md).
+- Main amplifier: PMOS input pair (10/10 um) on a 1.0 nA tail, NMOS mirror load, nulling input pair on a 0.25 nA tail that shares the load, NMOS second stage at about 1.65 nA, 0.5 pF Miller capacitor. It drives the gate of the pass device (W/L = 2/2 um). Nine tenths of the second stage's PMOS load take their gate from `load_bias`, a class-AB copy of `bias_main` behind a pole near 700 Hz, and one tenth from `bias_main` itself (resistance_amplifier-load-bias.md).
 - Resistor: 16 rppd segments of 0.5 um x 984 um (0.5 Mohm each at typical), 1.46 pF of distributed capacitance in total.
 - Nulling amplifier: single stage, PMOS input pair on 0.75 nA and its own nulling pair on 0.25 nA. In p1 its inputs are shorted to `fb` and its output is stored on its nulling input. In p2 it senses `beta` against `fb` and drives the hold capacitor of the main amplifier's nulling input.
 - Hold and store capacitors: 0.6 pF each (1 pF in the first cut, see resistance_amplifier-nulling.md), pseudo-differential. A twin switch samples the nulling amplifier's diode node onto a twin 1 pF capacitor in the same phase, so switch charge and leakage reach both gates of each nulling pair alike.

@@ -38,6 +38,7 @@ Note that the top unit sees no MIM on its four sides while the tap units see the
 - The 16 rppd segments lie side by side at 1.5 um pitch with a grounded dummy strip at each side of the bank.
 - The second-stage load is two devices of 10.935 and 10.94 um, because half of 21.875 um is off the grid.
 - The load-bias branch (`resistance_amplifier-load-bias.md`) has its NMOS pair east of the pass device and its five PMOS stacked east of the nulling amplifier's store pair, each 2.6 um above and 0.8 um right of the one below, so that every strip and gate pad has a lane of its own. Its nets use the east end of channel C1, where the tracks of null_out to null_ref end further west, and `load_bias` climbs to channel C3 on Metal2 just outside the well. The NMOS pair sits where its leads pass between the gate drops of the PMOS stack.
+- The second-stage load on `load_bias` is two devices of 8.745 and 10.94 um. The tenth of the load on `bias_main` (2.19 um) stands above the narrower one, 0.8 um to the west, so that its gate and strips have lanes of their own.
 
 ## Coupling onto the held nodes
 

@@ -1,8 +1,8 @@
 # Second-stage load on the mirror's bias line
 
-The second stage of the main amplifier is an NMOS common source with a PMOS current-source load (`xstage2_load`). Its gate sits on `load_bias`, a node of its own that follows `bias_main` behind a low pole. A PMOS copy of the mirror diode (about 50 pA) feeds an NMOS mirror, whose sink pulls the same current through two PMOS diodes in series from vdd, so `load_ref` sits two gate drops below vdd. `load_bias` sits between a diode to vdd (`xload_bias_up`) and a source follower from `load_ref` (`xload_bias_down`), both 0.3/20 um and at the same current density as the stack, so it settles one gate drop below vdd, where `bias_main` is. Each of the two carries about 25 pA, and the load about 65 times that: 1.65, 1.28 and 2.11 nA at tt, slow_cold and fast_hot (schematic, meters in a copy of the loop bench).
+The second stage of the main amplifier is an NMOS common source with a PMOS current-source load. Nine tenths of the load (`xstage2_load`) take their gate from `load_bias`, a node of its own that follows `bias_main` behind a low pole, and one tenth (`xstage2_load_fast`) stays on `bias_main`. A PMOS copy of the mirror diode (about 50 pA) feeds an NMOS mirror, whose sink pulls the same current through two PMOS diodes in series from vdd, so `load_ref` sits two gate drops below vdd. `load_bias` sits between a diode to vdd (`xload_bias_up`) and a source follower from `load_ref` (`xload_bias_down`), both 0.3/20 um and at the current density of the stack, so it settles one gate drop below vdd, where `bias_main` is. Each of the two carries about 25 pA. The whole load carries 1.65, 1.29 and 2.11 nA at tt, slow_cold and fast_hot (schematic, meters in a copy of the loop bench).
 
-The node's conductance is the gm of two 25 pA devices against the load's gate, so `v(load_bias)/v(bias)` rolls off at 670, 690 and 570 Hz, and at the loop's p2 crossover it is 9.5, 6.2 and 14.5 dB down with 98, 81 and 115 degrees of lag (tt, slow_cold, fast_hot, extracted layout, AC in a copy of the loop bench). A large error turns the diode or the follower on exponentially, so the node is never slewed by its small quiescent current.
+The node's conductance is the gm of two 25 pA devices against the load's gate, so `v(load_bias)/v(bias)` rolls off at 720, 750 and 620 Hz, and at the loop's p2 crossover it is 8.7, 5.7 and 13.5 dB down with 96, 79 and 114 degrees of lag (tt, slow_cold, fast_hot, extracted layout, AC in a copy of the loop bench). A large error turns the diode or the follower on exponentially, so the node is never slewed by its small quiescent current. The tenth on `bias_main` keeps the second stage working while `load_bias` lags, at start-up and below about 1.2 V, where the stack has no headroom.
 
 ## The fault
 
@@ -46,9 +46,12 @@ In the class-AB branch the stack's devices decide how fast the whole branch star
 | single 12 pA diode (first fix) | 65.4 deg | 65.9 deg | 63.9 deg | extracted |
 | 0.3/5 um, 0.3/20 um | 60.1 deg | 55.8 deg | 62.7 deg | schematic |
 | 0.3/20 um, 0.3/20 um | 67.5 deg | 68.7 deg | 65.0 deg | extracted |
-| 0.3/10 um, 0.3/20 um (kept) | 66.8 deg | 62.8 deg | 66.5 deg | extracted |
+| 0.3/10 um, 0.3/20 um | 66.8 deg | 62.8 deg | 66.5 deg | extracted |
+| 0.3/10 um, 0.3/20 um, a tenth of the load on bias_main (kept) | 63.7 deg | 59.6 deg | 64.1 deg | extracted |
 
-The seven devices stand east of the pass device and of the nulling amplifier's store pair (`resistance_amplifier-layout.md`) and draw about 0.2 nW.
+With the whole load on `load_bias`, the 10 ms supply ramp of row `startup_slow_ramp` stopped at 5.586 ms with "timestep too small", on the extracted layout and on the schematic alike. At that point VDD is 1.0 V, the injector holds the mirror gate 0.5 V below VDD, and the stack has too little headroom to pull `load_bias` down, so the load was off and the loop dead until `load_ref` fell and the load snapped on. A tenth of the load left on `bias_main` (2.19 of 21.875 um) keeps the stage alive through that stretch, and the ramp then settles in 10.56 ms at tt and 11.39 ms at slow_cold (`signoff sim signoff/tick.toml startup --corner C --at ramp=10m --at stop=22m`, extracted). A twentieth was not enough: the run stopped at the same point. The tenth costs about 3 deg in p2.
+
+The branch stands east of the pass device and of the nulling amplifier's store pair (`resistance_amplifier-layout.md`) and draws about 0.2 nW.
 
 ## Result
 
@@ -56,10 +59,14 @@ On the extracted layout of this change (`signoff sim signoff/tick.toml loop --co
 
 | Corner | p1 | p2 | auto-zero loop |
 |---|---|---|---|
-| tt | 85.1 deg at 1.61 kHz | 66.8 deg at 1.59 kHz | 90.2 deg at 0.66 kHz |
-| slow_cold | 85.6 deg at 1.12 kHz | 62.8 deg at 1.15 kHz | 90.0 deg at 0.53 kHz |
-| fast_hot | 81.8 deg at 2.09 kHz | 66.5 deg at 2.07 kHz | 90.4 deg at 0.80 kHz |
+| tt | 82.8 deg at 1.56 kHz | 63.7 deg at 1.57 kHz | 90.2 deg at 0.66 kHz |
+| slow_cold | 82.1 deg at 1.11 kHz | 59.6 deg at 1.15 kHz | 90.0 deg at 0.53 kHz |
+| fast_hot | 80.3 deg at 2.02 kHz | 64.1 deg at 2.03 kHz | 90.4 deg at 0.80 kHz |
 
-At the crossings (`signoff sim crossings/tick.toml loop --corner C`) the worst margin is 64.3 deg at slow_cold_2v0, 68.6 at fast_hot_1v6, 66.5 at ss_bcs and 67.2 at ff_wcs.
+At the crossings (`signoff sim crossings/tick.toml loop --corner C`) the worst margin is 61.4 deg at slow_cold_2v0, 65.5 at fast_hot_1v6, 63.1 at ss_bcs and 64.4 at ff_wcs.
 
-The closed loop agrees in its trend. A 0.5 mV step on beta at tt, each phase held as in the bench, overshoots at sense by 9.2 % in p1 and 28.7 % in p2, against 14.4 % and 35.6 % with the load on `bias_main` and 5.3 % and 23.6 % with the first fix. With every bias port held at its DC point the overshoot is 0.2 % and 19.3 %, so most of what remains in p2 belongs to the nulling path itself. The rest comes from the residue of the bias path below the crossover, where the class-AB node's single pole near 600 Hz passes more than the first fix's two poles did. An ideal 0.5 pF from `load_bias` to vdd would bring it to 5.7 % and 24.2 %. It was not drawn, because the margin row is met by 17.8 deg or more at every corner and crossing. Runs: scratch transients on the deck of the loop bench at tt, extracted layout of each version.
+The closed loop agrees in its trend. A 0.5 mV step on beta at tt, each phase held as in the bench, overshoots at sense by 14.4 % in p1 and 35.6 % in p2 with the load on `bias_main`, by 5.3 % and 23.6 % with the single-diode fix by 9.2 % and 28.7 % with the class-AB branch alone, and by 9.3 % and 28.8 % with the kept circuit. With every bias port held at its DC point the overshoot is 0.2 % and 19.3 %, so most of what remains in p2 belongs to the nulling path itself. The rest comes from the residue of the bias path below the crossover, where the class-AB node's single pole passes more than the single-diode fix's two poles did. An ideal 0.5 pF from `load_bias` to vdd would bring the class-AB figures to 5.7 % and 24.2 %. It was not drawn, because the margin row is met by 14.6 deg or more at every corner and crossing. Runs: scratch transients on the deck of the loop bench at tt, extracted layout of each version.
+
+## Cost
+
+Every whole-timer bench starts from ngspice's transient operating point, where the loop is dead and the start-up injector runs. `load_bias` follows the falling mirror gate only once the stack has current, so the injector runs about 40 us longer and the timer makes one more fast cycle before it settles. Each such start costs about 4,000 more time points (first millisecond of `osc` at tt: 11,980 against 7,850 points), and `osc` at tt and fast_hot took 18 and 19 % more wall time than on commit b977995, each pair run side by side on this machine with the class-AB branch before the tenth on `bias_main` was added. A stack four times as strong did not shorten the start.
