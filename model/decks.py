@@ -140,7 +140,7 @@ def reference(header, netlist, half, periods, guess):
     steps = [
         "optran 0 0 0 100n 10u 0",
         "save i(vmeter) i(vchg) v(vdd) v(p1) v(p2) v(set) v(reset) " + " ".join(node.values()),
-        f"tran 0.5u {stop:.9g} 0 2u",
+        f"tran 0.5u {stop:.9g} 0 1u",
         _reached(stop),
         "let supply_v = v(vdd)[0]",
         "print supply_v",

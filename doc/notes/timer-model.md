@@ -142,6 +142,6 @@ The continuous term is the largest. Above a few hertz its spectrum is flat at ab
 - Bench phases in the core run. With the phases ending 25 us after the comparator's trip, copy A of V_R held 0.55 mV (0.09 %) above the timer's. A tripped comparator pushes charge onto vr for as long as it stays enabled, and that charge is shared into the next copy in the gap. The core now runs free, its comparators driving the real latch.
 - Bias line from a bench sink. The mirror's 5,000 um2 of gate takes about 0.6 ms to settle from the transient operating point, and an `.ic` on it does not survive that operating point. The core run therefore measures its second whole period, and the trip run starts from the direct operating point with gmin at 1e-15.
 - The comparator is bistable near its trip. Its direct operating point with inp 45 mV under inn was the tripped state at slow_cold. The trip run enables it with inp at 0 V, as the timer does, and the comparator's noise run guesses the state before the trip and checks it.
-- Time step at the latch flips. In the first sweep the reference run stopped with "timestep too small" at a flip of the latch at fast_hot from 0 to 40 C and at tt at 0 C, each time naming `bias`, as the whole-timer runs did in `timer-timestep.md`. A 1 us maximum step passed at 20 C and failed again at 0 C. With the stand-ins' n3 edges at 200 ns instead of 20 ns as well, every point of the sweep ran. That change is on the branch of commit 9484938 and not in the main line, because CI has not run it at the corners, so `model-sweeps` on the main line still stops at those points.
+- Time step at the latch flips. In the first sweep the reference run stopped with "timestep too small" at a flip of the latch at fast_hot from 0 to 40 C and at tt at 0 C, each time naming `bias`, as the whole-timer runs did in `timer-timestep.md`. A 1 us maximum step passed at 20 C and failed again at 0 C. With the stand-ins' n3 edges at 200 ns instead of 20 ns as well, every point of the sweep ran. The 1 us maximum step of the reference run is now in the main line, because with 2 us that run stopped at tt and fast_hot in the CI run of commit 624dcc0 (the resistance amplifier with its load-bias branch). The 200 ns edges are still only on the branch of commit 9484938, so `model-sweeps` on the main line may still stop at those points.
 - Operating point of the held reference loop. On its own bias line and with the header's reltol of 1e-5 it did not converge, and with the start-up detector on sense it settled with its injector on. The noise runs bias the amplifiers from bench diodes at the reference current, tie the detector to a bench V_beta and use reltol 1e-4. With 1 Tohm paths on the held nodes, junction leakage at fast_hot moved them far enough to put sense at 0.2 V and to give a gain of -20 from the store, so the held nodes now sit on noiseless 1 Mohm paths.
 - Stop time of the trip run. The deck wrote its stop time with six digits and printed the one that its end is checked against with nine, so at fast_hot the check read a finished run as cut short (3.14701 against 3.1470145 ms). Both now have nine digits, and a test compares the two.
