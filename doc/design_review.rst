@@ -135,8 +135,8 @@ The first whole timer was read as waveforms from runs of its first landing, and 
    * - DR-9
      - The CPU budget: 150 CPU-minutes for this stage, 200 for the next, or CI overruns its 120 minutes on two cores.
      - serious
-     - As S-1 and S-6, with one period measured in ``osc``, a shorter ``dip`` and ``mismatch`` phases of 540 us. The CI run of commit 14c3fdd, with the model, the wrapper and the flow, took 180 CPU-minutes, within the 200 of this stage and over the 150 of the last (``signoff/pending``).
-     - CPU time of each bench from the CI run of commit 14c3fdd, in the README.
+     - As S-1 and S-6, with one period measured in ``osc``, a shorter ``dip`` and ``mismatch`` phases of 540 us. The CI run of commit d1ed88f, with the model, the wrapper and the flow, took 255 CPU-minutes, over the 200 of this stage, because every whole-timer start runs one more injector cycle since the load-bias branch of S-12 (``signoff/pending``).
+     - CPU time of each bench from the CI run of commit d1ed88f, in the README.
    * - S-11
      - A supply step of 0.2 V in 50 us while the timer runs (2.0 to 1.8 V at 5.4 ms, then 1.8 to 1.6 V at 8.0 ms). At tt and slow_cold the next two periods were up to 10 % short. At fast_hot the resistor voltage ``sense`` fell from 32 mV to 4 mV within 300 us of the second step, so the amplifier had lost regulation of the reference current, and the start-up detector then fired and gave one period of 72 us and one of 653 us before the timer settled. V_R followed VDD/3 within 2 % through both steps, so the threshold is not the cause.
      - minor (the specification sets no supply-step row, and the timer recovers within two periods)

@@ -64,22 +64,22 @@ Figures of the wrapper, each from one run on the working tree of branch `logic` 
 
 ## Results
 
-The figures come from the last CI run, `.ci/run` on a clean clone of commit 14c3fdd with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run, and the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone or of the project's own commands, and "schematic" for those that also hold a schematic block. The power rows count VDD and VDDD, with the level shifter in the timer's run and the routed wrapper in the kit's standard-cell SPICE in a second pass of the same deck. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage, planted layout fault caught).
+The figures come from the last CI run, `.ci/run` on a clean clone of commit d1ed88f with an empty HOME. The resistance amplifier is simulated as its extracted layout (capacitance only) in every run, and the other blocks are schematics with estimated wire loads. signoff names the netlist "configured" for benches of the resistance amplifier alone or of the project's own commands, and "schematic" for those that also hold a schematic block (the loop bench holds the schematic `current_mirror`). The power rows count VDD and VDDD, with the level shifter in the timer's run and the routed wrapper in the kit's standard-cell SPICE in a second pass of the same deck. `signoff/resistance_amplifier.toml` ended SIGNOFF PASS (DRC, LVS, pex, forced_voltage -0.96 / -1.07 / -0.93 %, planted layout fault caught).
 
-`signoff/tick.toml` ended SIGNOFF FAIL in that run, and CI failed. One of the 30 mismatch seeds (seed 29) stopped because its operating point failed at the bias line, so `sigma` had no figure (the other 29 give 0.715 % sigma over mean, 1.0014 kHz mean). The mismatch bench was mended afterwards with 50 ns steps for its transient operating point (`doc/notes/timer-timestep.md`), and seed 29 then ran to 0.99205 kHz (its deck from that CI run, run by hand with only that step changed). After the mend, `signoff sim signoff/tick.toml mismatch --corner tt -j 8` on commit 4d33b15 ran all 30 seeds and gave 0.735 % sigma over mean (0.98706 to 1.0165 kHz), so `sigma` is met there. The whole of CI was not run again after the mend, so no clean-clone run of the final commit exists. The earlier CI run of commit c7c2c33, with a narrower comparator that was then reverted, gave 0.732 % over all 30 seeds. Besides that, the run failed nothing outside `signoff/pending`. Limits in the first block are the specification's, and the second block holds the project's own rows.
+`signoff/tick.toml` ended SIGNOFF OPEN in that run and CI passed: the only item that failed is the planted fault `short_select_switch`, listed in `signoff/pending`. `sigma` is 0.675 % sigma over mean over the 30 mismatch seeds. Limits in the first block are the specification's, and the second block holds the project's own rows.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 0.9989 |  |  | schematic |
-| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 0.9989 | 0.829 | 1.226 | schematic |
-| power | osc.power_nw | at most 80 nW | 42.14 |  |  | schematic |
-| power_stretch | osc.power_nw | at most 45 nW (stretch) | 42.14 |  |  | schematic |
-| tempco | tempco.tc_ppm_per_c | at most 1000 ppm/C | 40.64 | 34.6 | 44.77 | schematic |
-| tempco_stretch | tempco.tc_ppm_per_c | at most 400 ppm/C (stretch) | 40.64 | 34.6 | 44.77 | schematic |
-| line | line.ls_pct_per_v | at most 2 %/V | 0.9761 | 1.005 | 0.827 | schematic |
-| startup | startup.settle_ms | at most 20 ms | 2.534 | 3.219 | 1.955 | schematic |
-| loop_phase_margin | loop.phase_margin_deg | at least 45 deg | 60.12 | 60.95 | 60.94 | configured |
-| model_agreement | model.freq_error_pct | at most 2 % | 0.07159 | 0.04162 | 0.09689 | schematic |
+| freq_typ | osc.freq_khz | 0.97 to 1.03 kHz | 0.999 |  |  | schematic |
+| freq_corners | osc.freq_khz | 0.75 to 1.35 kHz | 0.999 | 0.8289 | 1.226 | schematic |
+| power | osc.power_nw | at most 80 nW | 42.25 |  |  | schematic |
+| power_stretch | osc.power_nw | at most 45 nW (stretch) | 42.25 |  |  | schematic |
+| tempco | tempco.tc_ppm_per_c | at most 1000 ppm/C | 38.75 | 19.45 | 43.72 | schematic |
+| tempco_stretch | tempco.tc_ppm_per_c | at most 400 ppm/C (stretch) | 38.75 | 19.45 | 43.72 | schematic |
+| line | line.ls_pct_per_v | at most 2 %/V | 0.964 | 1.023 | 0.8065 | schematic |
+| startup | startup.settle_ms | at most 20 ms | 2.098 | 2.122 | 1.908 | schematic |
+| loop_phase_margin | loop.phase_margin_deg | at least 45 deg | 63.68 | 59.56 | 64.07 | schematic |
+| model_agreement | model.freq_error_pct | at most 2 % | 0.08982 | 0.08245 | 0.1403 | schematic |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | configured |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  | configured |
 | flow_violations | flow.route_violations | at most 0 | 0 |  |  | configured |
@@ -88,26 +88,26 @@ The figures come from the last CI run, `.ci/run` on a clean clone of commit 14c3
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| startup_slow_ramp | startup.settle_ms | at most 30 ms | 10.96 (ramp=10m stop=22m) |  |  | schematic |
-| startup_from_low_supply | startup.settle_ms | at most 20 ms | 2.52 (vstart=0.8) |  |  | schematic |
-| restart_after_dip | dip.settle_ms | at most 20 ms | 2.283 |  |  | schematic |
-| restart_after_tap_discharge | discharge.settle_ms | at most 20 ms | 1.122 |  |  | schematic |
-| freq_slow_cold | osc.freq_khz | 0.75 to 1.35 kHz |  | 0.829 |  | schematic |
+| startup_slow_ramp | startup.settle_ms | at most 30 ms | 10.56 (ramp=10m stop=22m) |  |  | schematic |
+| startup_from_low_supply | startup.settle_ms | at most 20 ms | 2.082 (vstart=0.8) |  |  | schematic |
+| restart_after_dip | dip.settle_ms | at most 20 ms | 3.017 |  |  | schematic |
+| restart_after_tap_discharge | discharge.settle_ms | at most 20 ms | 1.519 |  |  | schematic |
+| freq_slow_cold | osc.freq_khz | 0.75 to 1.35 kHz |  | 0.8289 |  | schematic |
 | freq_fast_hot | osc.freq_khz | 0.75 to 1.35 kHz |  |  | 1.226 | schematic |
-| startup_freq_tt | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
-| startup_freq_slow_cold | startup.settled_freq_khz | 0.75 to 1.35 kHz |  | 0.8288 |  | schematic |
+| startup_freq_tt | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.999 |  |  | schematic |
+| startup_freq_slow_cold | startup.settled_freq_khz | 0.75 to 1.35 kHz |  | 0.8289 |  | schematic |
 | startup_freq_fast_hot | startup.settled_freq_khz | 0.75 to 1.35 kHz |  |  | 1.226 | schematic |
-| startup_slow_ramp_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 (ramp=10m stop=22m) |  |  | schematic |
-| startup_from_low_supply_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 (vstart=0.8) |  |  | schematic |
-| restart_after_dip_freq | dip.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
+| startup_slow_ramp_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.999 (ramp=10m stop=22m) |  |  | schematic |
+| startup_from_low_supply_freq | startup.settled_freq_khz | 0.75 to 1.35 kHz | 0.999 (vstart=0.8) |  |  | schematic |
+| restart_after_dip_freq | dip.settled_freq_khz | 0.75 to 1.35 kHz | 0.999 |  |  | schematic |
 | restart_after_tap_discharge_freq | discharge.settled_freq_khz | 0.75 to 1.35 kHz | 0.9989 |  |  | schematic |
 | vr_hold | hold_vr.vr_droop_pct | at most 0.1 % | 0.04803 | 0.04282 | 0.04596 | schematic |
 | vr_hold_low_supply_hot | hold_vr.vr_droop_pct | at most 0.1 % |  |  | 0.04631 (temp=70 vdd=1.6) | schematic |
-| beta_hold | hold_ra.beta_droop_pct | at most 0.1 % | 0.01257 | 0.008639 | 0.06152 | configured |
-| beta_hold_low_supply_hot | hold_ra.beta_droop_pct | at most 0.1 % |  |  | 0.05904 (temp=70 vdd=1.6) | configured |
-| null_hold | hold_ra.null_droop_pct | at most 0.1 % | 0.0007 | 0.0004 | 0.0008 | configured |
-| null_hold_low_supply_hot | hold_ra.null_droop_pct | at most 0.1 % |  |  | 0.0008 (temp=70 vdd=1.6) | configured |
-| refamp_offset | refamp.offset_uv | at most 64 uV | 6.722 | 0.8594 | 19.07 | configured |
+| beta_hold | hold_ra.beta_droop_pct | at most 0.1 % | 0.01263 | 0.008303 | 0.06173 | configured |
+| beta_hold_low_supply_hot | hold_ra.beta_droop_pct | at most 0.1 % |  |  | 0.05979 (temp=70 vdd=1.6) | configured |
+| null_hold | hold_ra.null_droop_pct | at most 0.1 % | 0.0005227 | 0.0002513 | 0.0005701 | configured |
+| null_hold_low_supply_hot | hold_ra.null_droop_pct | at most 0.1 % |  |  | 0.0004486 (temp=70 vdd=1.6) | configured |
+| refamp_offset | refamp.offset_uv | at most 64 uV | 7.038 | 1.163 | 19.55 | configured |
 | null_settling | refamp.null_settle_periods | at most 5 | 3 | 4 | 3 | configured |
 | comparator_overdrive | comparator.overdrive_mv | at most 10 mV | 4.336 | 4.63 | 2.213 | schematic |
 | reset_ends_p1 | latch.reset_to_phi_us | at most 20 us | 0.018 | 0.019 | 0.019 | schematic |
@@ -115,35 +115,35 @@ The figures come from the last CI run, `.ci/run` on a clean clone of commit 14c3
 | gap_p1_p2 | clockgen.gap_12_us | 1 to 5 us | 2.368 | 3.308 | 1.435 | schematic |
 | gap_p2_p1 | clockgen.gap_21_us | 1 to 5 us | 2.573 | 3.472 | 1.574 | schematic |
 | mirror_ratio | mirror.ratio_spread_pct | at most 0.5 % | 0.14 | 0.1518 | 0.1757 | schematic |
-| startup_release | mirror.kick_at_high_current_pct | at most 10 % | 3e-08 | 3e-08 | 1e-06 | schematic |
+| startup_release | mirror.kick_at_high_current_pct | at most 10 % | 3e-08 | 2.55e-08 | 1.264e-06 | schematic |
 | startup_charge | mirror.dead_charge_na | at least 20 nA | 96.38 | 57.42 | 138.1 | schematic |
 | level_down_delay | level_down.delay_ns | at most 100 ns | 4.13 | 6.89 | 3.05 | schematic |
-| level_down_high | level_down.high_drop_pct | at most 10 % | 0 | 0 | 0.0002 | schematic |
-| level_down_low | level_down.low_rise_pct | at most 10 % | 1e-05 | 4e-06 | 7e-05 | schematic |
-| level_down_vddd_first | level_down.vddd_first_low_pct | at most 10 % | 1e-05 | 4e-06 | 7e-05 | schematic |
-| level_down_vdd_first | level_down.vdd_first_high_drop_pct | at most 10 % | 0 | 0 | 0.0002 | schematic |
+| level_down_high | level_down.high_drop_pct | at most 10 % | 0 | 0 | 0.0001515 | schematic |
+| level_down_low | level_down.low_rise_pct | at most 10 % | 1.497e-05 | 4.241e-06 | 7.178e-05 | schematic |
+| level_down_vddd_first | level_down.vddd_first_low_pct | at most 10 % | 1.497e-05 | 4.241e-06 | 7.178e-05 | schematic |
+| level_down_vdd_first | level_down.vdd_first_high_drop_pct | at most 10 % | 0 | 0 | 0.0001515 | schematic |
 
-Every start-up case settles to the frequency of `osc` at the same corner, and each goal on that distance (0.2 %) was met. The model's jitter estimate is 2.2 to 2.4 ppt of the period rms at the three corners (`doc/design_review.rst`, DR-12). The VDDD domain draws 6.4 nW at tt, most of it the wrapper's leakage, and about 234 nW at fast_hot (CI run of commit c7c2c33), which the datasheet states. The planted faults `thin_oxide_select_switch`, `keep_alive_swapped`, `ready_one_short` and the layout fault `floating_top_unit` are caught, and `short_select_switch` is listed in `signoff/pending` as not caught.
+Every start-up case settles to the frequency of `osc` at the same corner, and each goal on that distance (0.2 %) was met (0.0035 % at most). The loop bench opens the reference at the pass device's gate with the real mirror (`doc/notes/resistance_amplifier-load-bias.md`); its row is the worst of p1, p2 and the nulling amplifier's auto-zero loop, all of which are p2 here. The model's jitter estimate is 2,267, 2,391 and 2,262 ppm of the period rms (2.27, 2.88 and 1.84 us) at tt, slow_cold and fast_hot (`doc/design_review.rst`, DR-12). The VDDD domain draws 6.4 nW at tt, most of it the wrapper's leakage, 0.59 nW at slow_cold and 234 nW at fast_hot, which the datasheet states. The planted faults `thin_oxide_select_switch`, `keep_alive_swapped`, `ready_one_short` and the layout fault `floating_top_unit` are caught, and `short_select_switch` is listed in `signoff/pending` as not caught.
 
 Outside CI: the crossing corners are in `doc/notes/crossings.md`, the terms of the temperature behaviour in `doc/notes/timer-temperature.md`, and the model in `doc/notes/timer-model.md`. The datasheet is `doc/datasheet.md`.
 
 ### Run time
 
-The whole of `.ci/run` of commit 14c3fdd took 10,818 s (180 min) of CPU, user and system, and 34 min of wall time on 8 cores, with two simulations of the model's sweeps running beside it for part of the run, so it needs about 90 min on a 2-core machine. That is within the 200 CPU-minutes of the stage with the model, the wrapper and the flow, and over the 150 planned before them (`signoff/pending`). The CI run of commit c7c2c33 took 11,003 s. Wall time of each run in the CI run of commit 14c3fdd, eight CPU-bound runs at once, one thread a run:
+The whole of `.ci/run` of commit d1ed88f took 15,311 s (255 min) of CPU, user and system, and 38 min of wall time on 8 cores with nothing else running, so it needs about 128 min on a 2-core machine, over CI's 120 minutes there and over the 200 CPU-minutes planned (`signoff/pending`). The CI run of commit 14c3fdd, before the resistance amplifier's load-bias branch, took 10,818 s. Each whole-timer run now starts with one more fast cycle of the start-up injector, about 4,000 time points, because the second-stage load follows the falling mirror gate later (`doc/notes/resistance_amplifier-load-bias.md`). Wall time of each run in the CI run of commit d1ed88f, eight CPU-bound runs at once, one thread a run:
 
 | Bench | Each run | Runs | Sum |
 |---|---|---|---|
-| osc | 295 to 374 s (tt 332 s) | 3 | 1,001 s |
-| tempco (3 temperatures a run) | 636 to 924 s | 3 | 2,299 s |
-| line (3 supplies a run) | 653 to 858 s | 3 | 2,267 s |
-| startup | 303 to 512 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 1,930 s |
-| dip, discharge | 470 s, 496 s | 1 each | 966 s |
-| mismatch | 88 to 119 s | 30 (one stopped at once) | 3,002 s |
-| model | 398 to 467 s | 3 | 1,293 s |
-| flow, logic | 62 s, 1 s | 1 each | 63 s |
-| block benches | 2 to 53 s | 29 | 499 s |
+| osc | 333 to 511 s (tt 356 s) | 3 | 1,200 s |
+| tempco (3 temperatures a run) | 717 to 1,251 s | 3 | 2,842 s |
+| line (3 supplies a run) | 778 to 1,069 s | 3 | 2,750 s |
+| startup | 300 to 522 s | 5 (three corners, 10 ms ramp, start from 0.8 V) | 2,004 s |
+| dip, discharge | 552 s, 586 s | 1 each | 1,138 s |
+| mismatch | 93 to 112 s | 30 | 3,031 s |
+| model | 372 to 522 s | 3 | 1,331 s |
+| flow, logic | 49 s, 1 s | 1 each | 50 s |
+| block benches, loop | 1 to 59 s | 32 | 493 s |
 
-`osc` at tt took 270 s of CPU alone (`/usr/bin/time -v signoff sim signoff/tick.toml osc --corner tt` on the wrapper's branch, before the merge), of which the wrapper pass is about 31 s. How the whole-timer runs were made cheaper is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
+How the whole-timer runs were made cheaper before is in `doc/notes/timer-run-cost.md` and `doc/notes/latch-and-clock-generator.md`.
 
 ## Use
 

@@ -31,30 +31,31 @@ Either supply may come up first. VDD should not step by more than about 0.1 V wi
 
 ## Electrical characteristics
 
-Schematic blocks with the extracted resistance amplifier, from the CI run of commit 14c3fdd (`signoff run signoff/tick.toml`, values in `build/signoff/tick/spec/values.csv` of that run), unless another run is named. Each corner holds process, supply and temperature together: tt is 1.8 V and 27 C, slow_cold is ss with worst-case passives at 1.6 V and 0 C, fast_hot is ff with best-case passives at 2.0 V and 70 C.
+Schematic blocks with the extracted resistance amplifier, from the CI run of commit d1ed88f (`signoff run signoff/tick.toml`, values in `build/signoff/tick/spec/values.csv` of that run), unless another run is named. Each corner holds process, supply and temperature together: tt is 1.8 V and 27 C, slow_cold is ss with worst-case passives at 1.6 V and 0 C, fast_hot is ff with best-case passives at 2.0 V and 70 C.
 
 | Parameter | Condition | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| Frequency | | 0.9989 kHz | 0.8290 kHz | 1.2260 kHz | 0.97 to 1.03 kHz at tt, 0.75 to 1.35 kHz at each corner |
-| Power, VDD and VDDD | | 42.1 nW | | | at most 80 nW (45 nW stretch) at tt |
-| Power of the VDDD domain alone | | 6.4 nW | 0.58 nW | 234 nW | (CI run of commit c7c2c33) |
-| Temperature coefficient | box over 0, 27, 70 C | 40.6 ppm/C | 34.6 ppm/C | 44.8 ppm/C | at most 1000 ppm/C (400 stretch) |
-| Line sensitivity | 1.6 to 2.0 V | 0.98 %/V | 1.01 %/V | 0.83 %/V | at most 2 %/V |
-| Frequency sigma over mean | 30 mismatch seeds | 0.735 % (`signoff sim ... mismatch` on commit 4d33b15) | | | at most 1 % |
-| Start-up to steady oscillation | 100 us ramp | 2.53 ms | 3.22 ms | 1.96 ms | at most 20 ms |
-| Start-up | 10 ms ramp | 10.96 ms | | | at most 30 ms |
-| Start-up | from 0.8 V | 2.52 ms | | | at most 20 ms |
-| Restart | 3 ms dip to 0.4 V | 2.28 ms | | | at most 20 ms |
-| Period jitter, estimate | model, rms a period | 2.25 us | 2.86 us | 1.83 us | none (CI run of commit c7c2c33) |
-| Model against transistors | frequency | 0.07 % | 0.04 % | 0.10 % | at most 2 % |
+| Frequency | | 0.9990 kHz | 0.8289 kHz | 1.2265 kHz | 0.97 to 1.03 kHz at tt, 0.75 to 1.35 kHz at each corner |
+| Power, VDD and VDDD | | 42.3 nW | | | at most 80 nW (45 nW stretch) at tt |
+| Power of the VDDD domain alone | | 6.4 nW | 0.59 nW | 234 nW | none |
+| Temperature coefficient | box over 0, 27, 70 C | 38.8 ppm/C | 19.5 ppm/C | 43.7 ppm/C | at most 1000 ppm/C (400 stretch) |
+| Line sensitivity | 1.6 to 2.0 V | 0.96 %/V | 1.02 %/V | 0.81 %/V | at most 2 %/V |
+| Frequency sigma over mean | 30 mismatch seeds | 0.675 % | | | at most 1 % |
+| Start-up to steady oscillation | 100 us ramp | 2.10 ms | 2.12 ms | 1.91 ms | at most 20 ms |
+| Start-up | 10 ms ramp | 10.56 ms | | | at most 30 ms |
+| Start-up | from 0.8 V | 2.08 ms | | | at most 20 ms |
+| Restart | 3 ms dip to 0.4 V | 3.02 ms | | | at most 20 ms |
+| Period jitter, estimate | model, rms a period | 2.27 us | 2.88 us | 1.84 us | none |
+| Model against transistors | frequency | 0.09 % | 0.08 % | 0.14 % | at most 2 % |
 | Level shifter delay | into a flip-flop clock pin | 4.1 ns | 6.9 ns | 3.1 ns | at most 100 ns |
+| Reference loop phase margin | worst of p1, p2 and the auto-zero loop | 63.7 deg | 59.6 deg | 64.1 deg | at least 45 deg |
 | Wrapper timing | routed, slow and fast Liberty, 5 % derate | setup slack 740 us, hold slack 0.16 ns | | | at least 0 |
 
-The sigma of the CI run of commit 14c3fdd is missing, because one seed stopped there. The bench was mended and all 30 seeds were run again alone (README). Every start-up case settles within 0.03 % of the steady frequency of its corner.
+Every start-up case settles within 0.0035 % of the steady frequency of its corner.
 
 ## Typical curves
 
-Made by `make plots` (`tools/datasheet_plots.py`) from the CI run of commit 14c3fdd and the model's sweeps (`make model-sweeps`, `doc/notes/timer-model.md`). Dots are transistor runs, lines the model. The model's sweep file was still being written when the plots were made. It had no points at fast_hot below 50 C and none at tt at 0 C, so the temperature plot has no model curve at fast_hot and the tt curve starts at 10 C.
+Made by `make plots` (`tools/datasheet_plots.py`) from the CI run of commit 14c3fdd, before the resistance amplifier's load-bias branch, and the model's sweeps (`make model-sweeps`, `doc/notes/timer-model.md`). Dots are transistor runs, lines the model. The model's sweep file was still being written when the plots were made. It had no points at fast_hot below 50 C and none at tt at 0 C, so the temperature plot has no model curve at fast_hot and the tt curve starts at 10 C. The load-bias branch moved the frequency at each corner by at most 0.05 % (CI run of commit d1ed88f), and the curves were not redrawn, because the sweep file behind them no longer exists. The layout plot is of the current layout.
 
 ![Frequency against temperature](frequency_temperature.png)
 
