@@ -581,13 +581,14 @@ def amplifiers(layout, name):
     main_pair(3.125, 40.0, 2.5, 2.0, "aux_tail", ("stage1_out", "stage1_ref"), "hold", "hold_ref")
     # The second-stage load on load_bias is two devices of 8.745 and 10.94 um. Its part on bias_main stands above the
     # narrower one, 0.8 um to the west, so that its gate and strips have lanes of their own.
-    for x, w in ((80.0, 8.745), (91.68, 10.94)):
+    narrow = 8.745
+    for x, w in ((80.0, narrow), (91.68, 10.94)):
         load = cell.mos("p", w, 10, x, y1, mirror=x > 90)
         down("pass_gate", load["right" if x > 90 else "left"], y1 - 1.0)
         gate("load_bias", load["gate"], "c3")
         source = load["left" if x > 90 else "right"]
         cell.box("m1", source[0] - 0.08, y1 + w, source[0] + 0.08, 77.0)
-    fast_load = cell.mos("p", 2.19, 10, 79.2, y1 + 10.345)
+    fast_load = cell.mos("p", 2.19, 10, 79.2, y1 + narrow + 1.6)
     down("pass_gate", fast_load["left"], y1 - 1.0)
     gate("bias_main", fast_load["gate"], "c3")
     cell.box("m1", fast_load["right"][0] - 0.08, fast_load["right"][2], fast_load["right"][0] + 0.08, 77.0)

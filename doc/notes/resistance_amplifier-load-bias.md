@@ -65,7 +65,7 @@ On the extracted layout of this change (`signoff sim signoff/tick.toml loop --co
 
 At the crossings (`signoff sim crossings/tick.toml loop --corner C`) the worst margin is 61.4 deg at slow_cold_2v0, 65.5 at fast_hot_1v6, 63.1 at ss_bcs and 64.4 at ff_wcs.
 
-The closed loop agrees in its trend. A 0.5 mV step on beta at tt, each phase held as in the bench, overshoots at sense by 14.4 % in p1 and 35.6 % in p2 with the load on `bias_main`, by 5.3 % and 23.6 % with the single-diode fix by 9.2 % and 28.7 % with the class-AB branch alone, and by 9.3 % and 28.8 % with the kept circuit. With every bias port held at its DC point the overshoot is 0.2 % and 19.3 %, so most of what remains in p2 belongs to the nulling path itself. The rest comes from the residue of the bias path below the crossover, where the class-AB node's single pole passes more than the single-diode fix's two poles did. An ideal 0.5 pF from `load_bias` to vdd would bring the class-AB figures to 5.7 % and 24.2 %. It was not drawn, because the margin row is met by 14.6 deg or more at every corner and crossing. Runs: scratch transients on the deck of the loop bench at tt, extracted layout of each version.
+The closed loop agrees in its trend. A 0.5 mV step on beta at tt, each phase held as in the bench, overshoots at sense by 14.4 % in p1 and 35.6 % in p2 with the load on `bias_main`, by 5.3 % and 23.6 % with the single-diode fix, by 9.2 % and 28.7 % with the class-AB branch alone, and by 9.3 % and 28.8 % with the kept circuit. With every bias port held at its DC point the overshoot is 0.2 % and 19.3 %, so most of what remains in p2 belongs to the nulling path itself. The rest comes from the residue of the bias path below the crossover, where the class-AB node's single pole passes more than the single-diode fix's two poles did. An ideal 0.5 pF from `load_bias` to vdd would bring the class-AB figures to 5.7 % and 24.2 %. It was not drawn, because the margin row is met by 14.6 deg or more at every corner and crossing. Runs: scratch transients on the deck of the loop bench at tt, extracted layout of each version.
 
 ## Cost
 
